@@ -1,0 +1,27 @@
+seitia ac response
+.include ../circuits/seitia.sp
+.include load.sp
+
+* photodiode
+Iphoto 0 inp dc 0 ac 1
+Cpd inp 0 150f
+
+* front end and its loads
+Xdut inp outp outn vdd 0 seitia
+Xloadp outp vdd 0 seitia_next_stage
+Xloadn outn vdd 0 seitia_next_stage
+Vdd vdd 0 {vdd}
+
+.control
+set num_threads=1
+op
+
+* output common-mode level
+let out_cm_v = (v(outp) + v(outn)) / 2
+echo "out_cm_v = $&out_cm_v"
+
+ac dec 50 1meg 30g
+let zt_db = db(v(outp) - v(outn))
+wrdata ac.dat zt_db
+.endc
+.end

@@ -1,0 +1,1 @@
+"""seitia measurement and model code."""

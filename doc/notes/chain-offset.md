@@ -1,0 +1,11 @@
+# Chain offset three times the plan's
+
+## What failed
+
+The plan sized the sinks from a chain offset, referred to inp, with a sigma of 10 to 20 uA. Twenty
+mismatch samples of the present chain at tt gave 54 uA.
+
+## Fix
+
+The sinks stand at about 225 uA, four times the measured sigma, and the loop bench's ceiling case
+carries 236 uA of photocurrent. The standing current lifts d3 in both chains by about 0.12 V at tt.
