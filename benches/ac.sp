@@ -16,8 +16,14 @@ Vdd vdd 0 {vdd}
 set num_threads=1
 op
 
-* output common-mode level
+* headroom: drops across the main chain's loads, and the output common-mode level
+let load1_v = v(vdd) - v(xdut.xopen.d1m)
+let load2_v = v(vdd) - v(xdut.xopen.d2m)
+let load3_v = v(vdd) - v(xdut.xopen.d3m)
 let out_cm_v = (v(outp) + v(outn)) / 2
+echo "load1_v = $&load1_v"
+echo "load2_v = $&load2_v"
+echo "load3_v = $&load3_v"
 echo "out_cm_v = $&out_cm_v"
 
 ac dec 50 1meg 30g

@@ -1,0 +1,189 @@
+# seitia
+
+seitia is the receive front end of an automotive time-of-flight LiDAR chip on IHP SG13G2. It turns
+the current of a 150 fF photodiode into a differential voltage for the pulse detector that follows
+it, from a 1.08 V to 1.32 V supply over -40 C to 105 C, beside the chip's TDC logic.
+
+A main chain of three resistively loaded common-source stages amplifies the photocurrent. Each stage
+has a feedback resistor in series with a spiral from its drain back to its input, and the zero of
+that feedback extends the bandwidth set by the photodiode. A replica chain with a dummy 150 fF input
+gives the reference output, so supply ripple reaches both outputs alike and cancels in their
+difference. An offset loop sinks the ambient and offset current at the main input, a beta-multiplier
+biases the loop and buffer, and an AC-coupled source-follower pair drives the next stage.
+
+```
+            vdd (1.08 to 1.32 V)
+  iphoto -+- inp -[ stage 1 ]-d1m-[ stage 2 ]-d2m-[ stage 3 ]-d3m-+- Cc -[ follower ]-- outn
+  150 fF  |        L1m              L2m              L3m          |
+          +- sink <--------------+                                |
+                                 +-[ OTA ]<- low-pass <-- d3m ----+
+                                          <- low-pass <-- d3r ----+
+  dummy ---- inr -[ stage 1 ]-d1r-[ stage 2 ]-d2r-[ stage 3 ]-d3r-+- Cc -[ follower ]-- outp
+  150 fF     +- sink (fixed)      L1r              L2r              L3r
+  outp - outn -[ low-pass, OTA ]-> follower gate bias (output servo)
+  beta-multiplier bias -- vbn -- follower tails, OTA tails, sinks
+```
+
+## Results
+
+Figures from `signoff run signoff/seitia.toml` on commit b087fb6 in a clean clone, on the schematic
+netlists (no layout is drawn yet). Worst means the worst corner, or the worst mismatch sample where
+the row has samples.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Differential transimpedance at 100 MHz | at least 55 dBOhm | 48.7 dBOhm | ff_hot | missed, pending |
+| -3 dB bandwidth | at least 4 GHz | 4.24 GHz | ss_cold | met |
+| Bandwidth ratio, spirals shorted | at least 1.5 | 1.69 | tt | met |
+| Peaking | at most 2 dB | 0.28 dB | ff_cold | met |
+| Input noise, 1 MHz to 4 GHz | at most 2 uA | 2.48 uA | ff_hot | missed, pending |
+| Supply to differential output, 1 MHz to 1 GHz | at most -20 dB | -24.3 dB | ss_cold, sample 1 of 10 | met |
+| Power | at most 20 mW | 19.5 mW | tt | met |
+| Pulse peak error, 10 and 50 uA, typical | at most 1 dB | 0.02 dB | tt | met |
+| Pulse peak time difference, typical | at most 50 ps | 0.41 ps | tt | met |
+| Pulse peak error, every corner | at most 1 dB | 0.05 dB | ss_cold | met |
+| Pulse peak time difference, every corner | at most 50 ps | 0.78 ps | ss_cold | met |
+| Offset loop phase margin | at least 50 deg | 77.4 deg | ff_cold | met |
+| Bias start-up ratio | at least 0.95 | 1.00 | every corner | met |
+| Model bandwidth against transistors | at most 10 % | none | | not built, pending |
+| Output offset after the loop (stretch) | at most 3 mV | 0.87 mV | tt, sample 4 of 20 | met |
+| 100 uA pulse against linear (stretch) | at most 1 dB | 0.03 dB | tt | met |
+
+The run ends in SIGNOFF OPEN, because every row that it misses stands in signoff/pending. Only
+SIGNOFF PASS is signed off. The rows per corner are in the datasheet below.
+
+## Getting started
+
+You need the IHP SG13G2 PDK under $PDK_ROOT (default /opt/pdk), ngspice 45 and `signoff`, the
+project's sign-off command (`signoff help`), which is installed on the design machines and in CI.
+Two commands set everything up and run:
+
+| Command | What it does |
+|---|---|
+| `make pulse` | Installs the Python packages, runs the pulse testbench at tt and plots the response to doc/plots/pulse_tt.png |
+| `make test` | Installs the Python packages and runs the tests (`python3 -m pytest -v tests`) |
+
+Other targets: `make inductors` runs the chain model and writes doc/inductors.md, and `make signoff`
+runs the whole sign-off, which takes about a minute on 8 cores. CI (.ci/run) runs `make test` and
+`signoff run` on every configuration in signoff/, prints signoff/pending and fails on SIGNOFF FAIL.
+Every package that the project imports (numpy, scipy, matplotlib, pytest) is served by PyPI.
+
+## Blocks
+
+Each block is a hand-written subcircuit in circuits/, one a file. The listed cells are the leaf
+cells of the sign-off configuration. The top level is included by the testbenches.
+
+| Cell | Listed | Ports | Content |
+|---|---|---|---|
+| seitia_stage | no | in out fb vdd vss | sg13_lv_nmos common source, rppd load, rsil and rhigh feedback from out to fb |
+| seitia_chain | no | in d1 f1 d2 f2 d3 f3 vdd vss | three stages in cascade |
+| seitia_bias | no | vbn vdd vss | beta-multiplier with start-up branch, about 20 uA |
+| seitia_core | yes | inp inr d1m f1m d2m f2m d3m f3m d1r f1r d2r f2r d3r f3r vbn vdd vss | main chain, replica chain with its 150 fF cap_cmim, bias |
+| seitia_spiral | yes | a b sub | lumped pi model of a spiral, parameter l |
+| seitia_offset_loop | yes | d3m d3r inp inr outp outn gbp gbn ota sgate sota sgate2 vbn vdd vss | chain-output low-pass, OTA, sinks at inp and inr, output servo |
+| seitia_buffer | yes | d3m d3r outp outn gbp gbn vbn vdd vss | cap_cmim coupling, rhigh gate bias, NMOS followers and tails |
+| seitia_open | no | inp outp outn ota sgate sota sgate2 vdd vss | core, six spirals, loop and buffer with both loops open |
+| seitia | no | inp outp outn vdd vss | seitia_open with both loops closed |
+
+Four things differ from the plan's block table, each for a reason found in simulation:
+
+- The spiral runs from fb to the stage input and the feedback resistor from the drain to fb, so that
+  one port shunt of the spiral lands on the low-impedance input (doc/notes/spiral-orientation.md).
+- Each feedback resistor is an rsil with an rhigh of about 1.4 times its value in series, which
+  cancels the rsil's temperature coefficient (doc/notes/rsil-temperature.md).
+- The spiral has a substrate port, so that no hidden global node ties its shunts to ground.
+- The offset loop exposes both of its loop breaks (ota to sgate for the offset loop, sota to sgate2
+  for the output servo) so that the loop testbench can open either loop without a copy of the netlist.
+
+## Datasheet
+
+### Chain and spirals
+
+| Stage | Device | Load | Feedback (rsil + rhigh) | Spiral |
+|---|---|---|---|---|
+| 1 | 148.2 um / 0.13 um, 60 fingers | 174 ohm rppd | 132 ohm | 1.59 nH |
+| 2 | 87.4 um / 0.13 um, 34 fingers | 199 ohm rppd | 1.32 kohm | 0.39 nH |
+| 3 | 43.7 um / 0.13 um, 18 fingers | 422 ohm rppd | 860 ohm | 0.33 nH |
+
+The replica chain is an exact copy of the main chain, with the same spiral values, and its input
+carries a 10 um by 10 um cap_cmim (150 fF) in place of the photodiode. Its sink carries the main
+sink's standing current through a gate filter equal to the main sink's, so both inputs see the same
+supply coupling. Stage 1's spiral is below the zero-pole cancellation value of the thesis by Ghasemi,
+chapter 5, equation 5.4 (5.69 nH at tt), and equation 5.4 has no solution for stages 2 and 3 at their
+light feedback. doc/inductors.md gives the derivation, the fitted poles and zeros and the chain
+model's agreement with ngspice (0.05 dB up to 10 GHz at tt).
+
+### Headroom and output level
+
+The stages are self-biased, so each drain sits near its own gate-source voltage. The table gives the
+drop across each main-chain load and the outputs' common-mode level, from the ac testbench's
+operating point at each corner (`signoff sim signoff/seitia.toml ac --corner CORNER`, circuits of
+commit b087fb6). At 1.08 V the loads keep 0.38 V to 0.48 V, and the follower tails keep 0.43 V.
+
+| Corner | Load 1 (V) | Load 2 (V) | Load 3 (V) | outp, outn common mode (V) |
+|---|---|---|---|---|
+| tt | 0.58 | 0.53 | 0.65 | 0.56 |
+| ss_cold | 0.41 | 0.38 | 0.48 | 0.43 |
+| ss_hot | 0.47 | 0.43 | 0.52 | 0.45 |
+| ff_cold | 0.69 | 0.64 | 0.80 | 0.67 |
+| ff_hot | 0.75 | 0.70 | 0.83 | 0.70 |
+
+The next stage must accept an input common mode of 0.43 V to 0.70 V. The testbenches load each output
+with a PMOS input (6 um / 0.13 um, source at vdd, drain to vss through 1 kohm), which conducts over
+that whole range. An NMOS input with its source at vss would be cut off at ss_cold.
+
+### Figures per corner
+
+From the same run as the results table (commit b087fb6, schematic).
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Transimpedance (dBOhm) | 51.3 | 52.2 | 49.0 | 51.8 | 48.7 |
+| Bandwidth (GHz) | 6.89 | 4.24 | 4.25 | 10.36 | 10.11 |
+| Peaking (dB) | 0 | 0 | 0 | 0.28 | 0 |
+| Input noise (uA) | 1.92 | 1.55 | 2.31 | 1.75 | 2.48 |
+| Supply gain, worst of 10 samples (dB) | -27.7 | -24.3 | -26.1 | -28.8 | -28.2 |
+| Pulse peak error (dB) | 0.02 | 0.05 | 0.05 | 0.04 | 0.02 |
+| Pulse peak time difference (ps) | 0.41 | 0.78 | 0.63 | 0.20 | 0.15 |
+| Offset loop phase margin (deg) | 81.5 | 81.0 | 85.9 | 77.4 | 84.5 |
+
+Power is 19.5 mW at tt. The offset loop's margin is the least over the sink in the dark, with 20 uA
+of ambient light and at its ceiling, and over the output servo. The pulse peak time is the centre of
+the span in which the output stays within 5 % of its peak, which on a settled 1 ns top is its middle
+(doc/notes/pulse-peak-plateau.md).
+
+![Pulse response at tt](doc/plots/pulse_tt.png)
+
+The plots in doc/plots are written by `python3 -m seitia.plots` from signoff run folders (`make pulse`
+writes pulse_tt.png).
+
+## Testbenches
+
+Each testbench is a plain ngspice deck in benches/ that signoff runs at every corner of the
+configuration. Figures that need more than a measure are computed by `python3 -m seitia.benchpost`
+from the files that the deck writes into its run folder.
+
+| Testbench | Figures | Corners |
+|---|---|---|
+| ac | zt_dbohm, bw_ghz, peaking_db, and the headroom figures | all |
+| extension | bw_ratio, against a copy with each spiral's series branch shorted | tt |
+| noise | in_rms_ua, output noise from 1 MHz to 4 GHz over the midband transimpedance | all |
+| supply | gain_db, an AC source in series with vdd | all, 10 mismatch samples |
+| power | power_mw, from a 2 us transient | tt |
+| pulse | peak_error_db, peak_skew_ps, overshoot_pct | all |
+| loop | phase_margin_deg, both loops broken at their OTA outputs | all |
+| startup | start_ratio, a supply ramp from 0 V against a copy kicked into conduction | all |
+| offset | offset_mv with d3_diff_mv, sink_ua and ota_rail_flag | tt, 20 mismatch samples |
+| linearity | peak_error_db at 100 uA | tt |
+
+The photodiode is a current source with 150 fF at inp. Pulses are 1 ns wide with 100 ps edges.
+Schematics carry junction areas and the kit's cparasitic wire loads.
+
+## Open items
+
+signoff/pending lists every row that is missed and every part not built yet, each with its reason.
+In short: the transimpedance and the input noise miss their limits at the hot corners
+(doc/notes/chain-gain-bandwidth.md), the core's layout, the Verilog-A model and their planted faults
+are not built, stages 2 and 3 have spirals that equation 5.4 cannot give, and the runs at the
+crossings outside the locked corners are not done. doc/design_review.rst keeps the design review
+table and doc/notes/ a note on each design failure met.
