@@ -51,15 +51,18 @@ here are `signoff run signoff/seitia.toml` on commit b087fb6 unless stated other
      - A standing sink current below four sigma of the chain offset lets one sample in five drive
        the main sink to zero and open the loop.
      - medium
-     - The chain offset measured 54 uA sigma at tt, not 10 to 20 uA. Each sink stands at about
-       225 uA at tt and the loop testbench's ceiling case carries 236 uA.
-     - Offset testbench over 20 samples (sink current 121 to 318 uA, no OTA output near a rail).
+     - The chain offset measured 54 uA sigma at tt (20 samples on the chain sizing before b087fb6,
+       not repeated since), not 10 to 20 uA. Each sink stands at about 220 uA at tt and the loop
+       testbench's ceiling case carries 236 uA.
+     - Offset testbench over 20 samples (sink current 103 to 326 uA, no OTA output near a rail).
    * - 6
      - The loop testbench measured phase margin at the easiest sink current.
      - medium
      - The main sink is degenerated with 360 ohm, and the loop testbench reports the least margin in
        the dark, with 20 uA of ambient light and at the ceiling.
-     - Offset loop phase margin row (77.4 degrees at worst, ff_cold).
+     - Offset loop phase margin row (77.4 degrees at worst, ff_cold). The crossing spans 46 kHz
+       (ss_hot, dark) to 177 kHz (ff_cold, ceiling), so the plan's 50 kHz floor is missed at ss_hot.
+       No row holds that floor.
    * - 7
      - The AC-coupled buffer leaves the followers' own offset at the output, about 7 mV in 20 samples.
      - medium

@@ -14,5 +14,9 @@
 
 The divider was dropped (d3 sits at 0.6 to 0.7 V, which leaves the OTA tail 0.26 V), and the OTA
 takes its output from diode loads and long, degenerated mirrors. The pair is degenerated with rhigh
-to a gm R of about 4, which brings the spread to 3.9 times (50.5 to 198.7 kHz). The sinks are 14u/0.4u
-on a 360 ohm rppd.
+to a gm R of about 4, which brought the spread to 3.9 times (50.5 to 198.7 kHz, on the chain sizing
+before b087fb6). The sinks are 14u/0.4u on a 360 ohm rppd.
+
+With the chain of b087fb6 the crossing spans 46 kHz (ss_hot, dark) to 177 kHz (ff_cold, ceiling) in
+the loop testbench, because the crossing follows the chain's DC transimpedance. The margin is still
+77 degrees or more, but the plan's 50 kHz floor is missed at ss_hot.
