@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/seitia.toml
 RUNS := build/signoff
 
-.PHONY: all deps pulse test inductors signoff clean
+.PHONY: all deps pulse test inductors sensitivity crossings signoff clean
 
 all: pulse
 
@@ -26,6 +26,14 @@ test: deps
 # Derive the spirals and write the chain model's report
 inductors: deps
 	$(PYTHON) -m seitia.chain_model --report doc/inductors.md
+
+# Move one factor at a time from tt and report the change in gain and bandwidth
+sensitivity: deps
+	$(PYTHON) -m seitia.sensitivity --report doc/sensitivity.md
+
+# Run each block's shortest bench at the crossings that the locked corners leave out
+crossings: deps
+	$(PYTHON) -m seitia.crossings --report doc/crossings.md
 
 signoff: deps
 	signoff run $(CONFIG)

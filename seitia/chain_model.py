@@ -14,7 +14,8 @@ import scipy.linalg
 import scipy.optimize
 
 from seitia import measure
-from seitia.opread import CORNERS, SimulationError, model_lines, read_figures, read_subckts, run_deck, spice_number
+from seitia.corners import read_corners
+from seitia.opread import SimulationError, model_lines, read_figures, read_subckts, run_deck, spice_number
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CIRCUITS = ROOT / "circuits"
@@ -1232,7 +1233,8 @@ def progress(message):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Derive seitia's spirals and write the chain model report.")
     parser.add_argument("--report", type=pathlib.Path, required=True, help="Markdown report to write")
-    parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS), help="tt always runs")
+    known = read_corners()
+    parser.add_argument("--corners", nargs="+", default=list(known), choices=list(known), help="tt always runs")
     args = parser.parse_args(argv)
     corners = ["tt"] + [name for name in args.corners if name != "tt"]
 
@@ -1250,7 +1252,7 @@ def main(argv=None):
             # Simulate one corner at a time
             for name in corners:
                 progress(f"ngspice at {name}")
-                runs[name] = simulate_corner(topology, CORNERS[name], pathlib.Path(folder) / name, circuits)
+                runs[name] = simulate_corner(topology, known[name], pathlib.Path(folder) / name, circuits)
                 worst = max(error.max() for error in runs[name].probe_errors)
                 progress(f"  stage models within {worst * 100:.2f} % of their probes")
                 if worst > PROBE_TOLERANCE:

@@ -8,34 +8,14 @@ import shutil
 import subprocess
 from dataclasses import dataclass, field
 
+from seitia import corners
+
 KIT = "ihp-sg13g2"
 RUN_TIMEOUT_S = 600
 
 
 class SimulationError(RuntimeError):
     """An ngspice run that failed or printed something unusable."""
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    mos: str
-    res: str
-    cap: str
-    temp: float
-    vdd: float
-
-
-CORNERS = {
-    corner.name: corner
-    for corner in (
-        Corner("tt", "mos_tt", "res_typ", "cap_typ", 27, 1.2),
-        Corner("ss_cold", "mos_ss", "res_wcs", "cap_wcs", -40, 1.08),
-        Corner("ss_hot", "mos_ss", "res_wcs", "cap_wcs", 105, 1.08),
-        Corner("ff_cold", "mos_ff", "res_bcs", "cap_bcs", -40, 1.32),
-        Corner("ff_hot", "mos_ff", "res_bcs", "cap_bcs", 105, 1.32),
-    )
-}
 
 
 def kit_ngspice():
@@ -50,16 +30,7 @@ def kit_ngspice():
 
 def model_lines(corner):
     """The .lib lines, temperature and supply parameter of one corner."""
-    models = kit_ngspice() / "models"
-    return "\n".join(
-        [
-            f".lib {models}/cornerMOSlv.lib {corner.mos}",
-            f".lib {models}/cornerRES.lib {corner.res}",
-            f".lib {models}/cornerCAP.lib {corner.cap}",
-            f".temp {corner.temp:g}",
-            f".param vdd={corner.vdd:g}",
-        ]
-    )
+    return corners.kit_header(corner)
 
 
 def run_deck(deck, folder, name="deck"):

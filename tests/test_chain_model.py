@@ -8,7 +8,7 @@ import tempfile
 import numpy as np
 import pytest
 
-from seitia import chain_model, measure, opread
+from seitia import chain_model, corners, measure, opread
 from seitia.chain_model import Derivation, Network, StageOp, SpiralLimitError
 from seitia.opread import SimulationError
 
@@ -121,7 +121,7 @@ def test_missing_wrdata_raises(tmp_path):
     names = [name for name, _ in chain_model.chain_figures(topology) + chain_model.probe_figures(topology)]
     log = "".join(f"{name} = 1e-3\n" for name in names)
     with pytest.raises(measure.MeasureError):
-        chain_model.read_corner(topology, opread.CORNERS["tt"], log, tmp_path)
+        chain_model.read_corner(topology, corners.read_corners()["tt"], log, tmp_path)
 
 
 def test_broken_deck_raises(tmp_path):
@@ -166,7 +166,7 @@ def test_ngspice_model_matches_at_tt():
         circuits = pathlib.Path(folder) / "circuits"
         shutil.copytree(chain_model.CIRCUITS, circuits)
         topology = chain_model.read_topology(circuits)
-        run = chain_model.simulate_corner(topology, opread.CORNERS["tt"], pathlib.Path(folder) / "tt", circuits)
+        run = chain_model.simulate_corner(topology, corners.read_corners()["tt"], pathlib.Path(folder) / "tt", circuits)
 
     for k, error in enumerate(run.probe_errors, 1):
         print(f"stage {k}: model within {error.max() * 100:.3f} % of its probe")

@@ -1,13 +1,16 @@
 """Local search over the chain sizes, on the whole front end at every corner.
 
-    python3 tools/chain_search.py START.json GENERATIONS OUT.json
+    python3 tools/chain_search.py START.json GENERATIONS OUT.json [--workers N]
 
-A sizing holds the three stage widths (um), load and feedback resistances (ohm), spirals (nH) and
-the rhigh-to-rsil ratio of the feedback resistors. The score is the least transimpedance over the
-corners, with penalties for bandwidth, peaking, bandwidth ratio and supply current.
+A sizing file holds, for each of the three stages, the device width, load and feedback resistances
+and spiral, each under its name and unit, and the rhigh-to-rsil ratio of the feedback resistors.
+The score is the least transimpedance over the corners of signoff/seitia.toml, with penalties for
+bandwidth, peaking, bandwidth ratio and supply current.
 """
 
+import argparse
 import json
+import math
 import os
 import subprocess
 import sys
@@ -18,20 +21,74 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from seitia import corners  # noqa: E402
+
 CIRCUITS = ROOT / "circuits"
-CORNERS = {
-    "tt": ("tt", "res_typ", "cap_typ", 27, 1.2),
-    "ss_cold": ("ss", "res_wcs", "cap_wcs", -40, 1.08),
-    "ss_hot": ("ss", "res_wcs", "cap_wcs", 105, 1.08),
-    "ff_cold": ("ff", "res_bcs", "cap_bcs", -40, 1.32),
-    "ff_hot": ("ff", "res_bcs", "cap_bcs", 105, 1.32),
+STAGE_FIELDS = ("width_um", "load_ohm", "feedback_ohm", "spiral_nh")
+RATIO_FIELD = "feedback_rhigh_to_rsil"
+STAGES = 3
+BOUNDS = {
+    "width_um": [(10, 150), (10, 120), (10, 120)],
+    "load_ohm": [(100, 800), (150, 1000), (150, 1500)],
+    "feedback_ohm": [(100, 800), (100, 2000), (100, 2000)],
+    "spiral_nh": [(0.3, 5), (0.3, 5), (0.3, 5)],
+    RATIO_FIELD: [(0.05, 2.5)],
 }
-BOUNDS = [(10, 150), (10, 120), (10, 120), (100, 800), (150, 1000), (150, 1500), (100, 800), (100, 2000),
-          (100, 2000), (0.3, 5), (0.3, 5), (0.3, 5), (0.05, 2.5)]
 BANDWIDTH_MIN_GHZ = 4.25
 CURRENT_MAX_MA = 16.2
 PER_DECK = 4
 POPULATION = 40
+
+
+# Read and write sizings
+
+class SizingError(ValueError):
+    """A sizing file that is missing a field or holds something other than positive numbers."""
+
+
+def read_sizing(path):
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise SizingError(f"cannot read {path}: {error}") from error
+    if not isinstance(data, dict) or set(data) != {"stages", RATIO_FIELD}:
+        raise SizingError(f"{path} must hold exactly stages and {RATIO_FIELD}")
+    stages = data["stages"]
+    if not isinstance(stages, list) or len(stages) != STAGES:
+        raise SizingError(f"{path} must hold {STAGES} stages")
+    for number, stage in enumerate(stages, 1):
+        if not isinstance(stage, dict) or set(stage) != set(STAGE_FIELDS):
+            raise SizingError(f"stage {number} in {path} must hold exactly {', '.join(STAGE_FIELDS)}")
+        for name in STAGE_FIELDS:
+            _check_value(path, f"stage {number} {name}", stage[name])
+    _check_value(path, RATIO_FIELD, data[RATIO_FIELD])
+    return data
+
+
+def _check_value(path, name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise SizingError(f"{name} in {path} is not a positive number: {value!r}")
+
+
+def write_sizing(path, sizing):
+    Path(path).write_text(json.dumps(sizing, indent=2) + "\n")
+
+
+def to_vector(sizing):
+    values = [stage[name] for name in STAGE_FIELDS for stage in sizing["stages"]]
+    return np.array(values + [sizing[RATIO_FIELD]], dtype=float)
+
+
+def from_vector(vector):
+    stages = [{name: float(vector[k * STAGES + n]) for k, name in enumerate(STAGE_FIELDS)} for n in range(STAGES)]
+    return {"stages": stages, RATIO_FIELD: float(vector[-1])}
+
+
+def bounds():
+    pairs = [pair for name in STAGE_FIELDS for pair in BOUNDS[name]] + BOUNDS[RATIO_FIELD]
+    return np.array(pairs, dtype=float).T
 
 
 # Size the kit's resistors
@@ -56,16 +113,7 @@ def rhigh_size(ohm):
 # Write the decks
 
 def header(corner):
-    process, res, cap, temp, vdd = CORNERS[corner]
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
-    lines = [
-        "chain search",
-        f".lib {models}/cornerMOSlv.lib mos_{process}",
-        f".lib {models}/cornerRES.lib {res}",
-        f".lib {models}/cornerCAP.lib {cap}",
-        f".temp {temp}",
-        ".option reltol=1e-4 method=gear",
-    ]
+    lines = ["chain search", corners.kit_header(corner).rstrip(), corners.spice_options()]
     lines += [f".include {CIRCUITS / name}.sp" for name in
               ("seitia_stage", "seitia_bias", "seitia_spiral", "seitia_offset_loop", "seitia_buffer")]
     lines += [
@@ -76,24 +124,25 @@ def header(corner):
         "Coxa a na {100f*k}", "Rsia na sub {1k/k}", "Csia na sub {2f*k}",
         "Coxb b nb {100f*k}", "Rsib nb sub {1k/k}", "Csib nb sub {2f*k}",
         ".ends",
-        f"Vdd vdd 0 {vdd}",
+        "Vdd vdd 0 {vdd}",
     ]
     return "\n".join(lines) + "\n"
 
 
 def chain(prefix, sizing, first, shorted, supply):
-    widths, loads, feedbacks, spirals, ratio = sizing[0:3], sizing[3:6], sizing[6:9], sizing[9:12], sizing[12]
+    ratio = sizing[RATIO_FIELD]
     nodes = [first] + [f"{prefix}d{i}" for i in (1, 2, 3)]
     text = ""
-    for i in range(3):
-        fingers = max(2, int(round(widths[i] / 2.5 / 2)) * 2)
-        load_w, load_l = rppd_size(loads[i], 0.5 / loads[i])
-        high_w, high_l = rhigh_size(feedbacks[i] * ratio / (1 + ratio))
-        text += (f"X{prefix}s{i} {nodes[i]} {nodes[i + 1]} {prefix}f{i} {supply} 0 seitia_stage w={widths[i]:.2f}u "
+    for i, stage in enumerate(sizing["stages"]):
+        width, load, feedback = stage["width_um"], stage["load_ohm"], stage["feedback_ohm"]
+        fingers = max(2, int(round(width / 2.5 / 2)) * 2)
+        load_w, load_l = rppd_size(load, 0.5 / load)
+        high_w, high_l = rhigh_size(feedback * ratio / (1 + ratio))
+        text += (f"X{prefix}s{i} {nodes[i]} {nodes[i + 1]} {prefix}f{i} {supply} 0 seitia_stage w={width:.2f}u "
                  f"ng={fingers} rlw={load_w:.2f}u rll={load_l:.2f}u rfw=2u "
-                 f"rfl={rsil_length(feedbacks[i] / (1 + ratio)):.2f}u rhw={high_w:.2f}u rhl={high_l:.2f}u\n")
+                 f"rfl={rsil_length(feedback / (1 + ratio)):.2f}u rhw={high_w:.2f}u rhl={high_l:.2f}u\n")
         spiral = "shorted_spiral" if shorted else "seitia_spiral"
-        text += f"X{prefix}l{i} {prefix}f{i} {nodes[i]} 0 {spiral} l={spirals[i]:.3f}n\n"
+        text += f"X{prefix}l{i} {prefix}f{i} {nodes[i]} 0 {spiral} l={stage['spiral_nh']:.3f}n\n"
     for node in nodes + [f"{prefix}f{i}" for i in range(3)]:
         text += f"X{prefix}w{node} {node} 0 cparasitic c=10f\n"
     return text
@@ -123,17 +172,17 @@ def simulate(sizings, corner, shorted, folder):
     deck += ".control\nset num_threads=1\nop\n" + "".join(f"print i(vvdd{k})\n" for k in range(count))
     deck += f"ac dec 25 1e7 3e10\nwrdata {data} {vectors}\n.endc\n.end\n"
     Path(name).write_text(deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2")
+    environment = dict(os.environ, PDK=corner.kit)
     result = subprocess.run(["ngspice", "-b", name], capture_output=True, text=True, cwd=folder, env=environment)
     if result.returncode != 0 or not Path(data).exists():
-        raise RuntimeError(f"ngspice failed at {corner}: {result.stdout[-1000:]}{result.stderr[-1000:]}")
+        raise RuntimeError(f"ngspice failed at {corner.name}: {result.stdout[-1000:]}{result.stderr[-1000:]}")
     table = np.loadtxt(data)
     currents = np.full(count, np.nan)
     for line in result.stdout.splitlines():
         if line.startswith("i(vvdd"):
             currents[int(line[6:line.index(")")])] = -float(line.split("=")[1])
     if np.isnan(currents).any():
-        raise RuntimeError(f"a supply current is missing at {corner}")
+        raise RuntimeError(f"a supply current is missing at {corner.name}")
     return table[:, 0], table[:, 1::2].T, currents
 
 
@@ -149,27 +198,29 @@ def figures(freq, db):
     return midband, bandwidth / 1e9, max(0.0, db[window].max() - midband)
 
 
-def evaluate(sizings, folder):
-    cases = [(corner, False) for corner in CORNERS] + [("tt", True)]
+def evaluate(vectors, corner_set, folder, workers):
+    sizings = [from_vector(vector) for vector in vectors]
+    cases = [(name, False) for name in corner_set] + [("tt", True)]
     groups = [list(range(i, min(i + PER_DECK, len(sizings)))) for i in range(0, len(sizings), PER_DECK)]
-    jobs = [(corner, shorted, group) for corner, shorted in cases for group in groups]
-    with ThreadPoolExecutor(os.cpu_count()) as pool:
-        results = list(pool.map(lambda job: simulate([sizings[i] for i in job[2]], job[0], job[1], folder), jobs))
+    jobs = [(name, shorted, group) for name, shorted in cases for group in groups]
+    with ThreadPoolExecutor(workers) as pool:
+        results = list(pool.map(
+            lambda job: simulate([sizings[i] for i in job[2]], corner_set[job[0]], job[1], folder), jobs))
     scored = [{} for _ in sizings]
-    for (corner, shorted, group), (freq, db, currents) in zip(jobs, results):
+    for (name, shorted, group), (freq, db, currents) in zip(jobs, results):
         for n, k in enumerate(group):
-            scored[k][(corner, shorted)] = figures(freq, db[n]) + (currents[n] * 1e3,)
+            scored[k][(name, shorted)] = figures(freq, db[n]) + (currents[n] * 1e3,)
     return scored
 
 
-def cost(result, report=False):
+def cost(result, corner_set, report=False):
     penalty, gains = 0.0, []
-    for corner in CORNERS:
-        gain, bandwidth, peaking, current = result[(corner, False)]
+    for name in corner_set:
+        gain, bandwidth, peaking, current = result[(name, False)]
         gains.append(gain)
         penalty += 10 * max(0, BANDWIDTH_MIN_GHZ - bandwidth) + 10 * max(0, peaking - 0.3)
         if report:
-            print(f"  {corner}: {gain:.2f} dBOhm, {bandwidth:.2f} GHz, {peaking:.2f} dB peaking, {current:.2f} mA")
+            print(f"  {name}: {gain:.2f} dBOhm, {bandwidth:.2f} GHz, {peaking:.2f} dB peaking, {current:.2f} mA")
     ratio = result[("tt", False)][1] / result[("tt", True)][1]
     penalty += 10 * max(0, 1.55 - ratio) + 5 * max(0, result[("tt", False)][3] - CURRENT_MAX_MA)
     if report:
@@ -177,36 +228,44 @@ def cost(result, report=False):
     return penalty - min(gains)
 
 
-def main(argv):
-    if len(argv) != 4:
-        print(__doc__, file=sys.stderr)
-        return 2
-    start, generations, out = Path(argv[1]), int(argv[2]), Path(argv[3])
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Search the chain sizes on the whole front end at every corner.")
+    parser.add_argument("start", type=Path, help="sizing to start from")
+    parser.add_argument("generations", type=int)
+    parser.add_argument("out", type=Path, help="best sizing, written after each generation")
+    parser.add_argument("--workers", type=int, default=os.cpu_count(), help="ngspice runs at once")
+    args = parser.parse_args(argv)
+
+    corner_set = corners.read_corners()
+    if "tt" not in corner_set:
+        raise corners.ConfigError("the search needs a tt corner for its bandwidth ratio and current")
+    best_vector = to_vector(read_sizing(args.start))
     random = np.random.default_rng(11)
-    low, high = np.array(BOUNDS).T
+    low, high = bounds()
     (ROOT / "build").mkdir(exist_ok=True)
     with tempfile.TemporaryDirectory(dir=ROOT / "build", prefix="chain_search_") as folder:
         # ngspice loads the kit's OSDI devices from a .spiceinit beside the deck
-        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+        kit = corners.models_folder(corner_set["tt"].kit).parent / ".spiceinit"
         (Path(folder) / ".spiceinit").write_text(kit.read_text())
-        best_sizing = np.array(json.loads(start.read_text()))
-        print("start:")
-        best = cost(evaluate([best_sizing], folder)[0], report=True)
+        print(f"start: {args.start}, corners {', '.join(corner_set)}")
+        best = cost(evaluate([best_vector], corner_set, folder, args.workers)[0], corner_set, report=True)
         sigma = 0.06
-        for generation in range(generations):
-            candidates = np.clip(best_sizing * np.exp(sigma * random.standard_normal((POPULATION, len(best_sizing)))), low, high)
-            scores = [cost(result) for result in evaluate(list(candidates), folder)]
+        for generation in range(args.generations):
+            steps = np.exp(sigma * random.standard_normal((POPULATION, len(best_vector))))
+            candidates = np.clip(best_vector * steps, low, high)
+            results = evaluate(list(candidates), corner_set, folder, args.workers)
+            scores = [cost(result, corner_set) for result in results]
             k = int(np.argmin(scores))
             if scores[k] < best:
-                best, best_sizing, sigma = scores[k], candidates[k], min(0.2, sigma * 1.3)
+                best, best_vector, sigma = scores[k], candidates[k], min(0.2, sigma * 1.3)
             else:
                 sigma = max(0.01, sigma * 0.7)
             print(f"generation {generation}: score {best:.3f}, step {sigma:.3f}", flush=True)
-            out.write_text(json.dumps([float(v) for v in best_sizing]) + "\n")
+            write_sizing(args.out, from_vector(best_vector))
         print("result:")
-        cost(evaluate([best_sizing], folder)[0], report=True)
+        cost(evaluate([best_vector], corner_set, folder, args.workers)[0], corner_set, report=True)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(main())

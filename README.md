@@ -64,7 +64,14 @@ Two commands set everything up and run:
 | `make test` | Installs the Python packages and runs the tests (`python3 -m pytest -v tests`) |
 
 Other targets: `make inductors` runs the chain model and writes doc/inductors.md, and `make signoff`
-runs the whole sign-off, which takes about a minute on 8 cores. CI (.ci/run) runs `make test` and
+runs the whole sign-off, which takes about a minute on 8 cores. `make sensitivity` moves one factor
+at a time away from tt (passives, supply, temperature, transistors) and writes the change in
+transimpedance and bandwidth to doc/sensitivity.md. `make crossings` runs each block's shortest
+testbench at the three crossings that the locked corners leave out and writes every figure, judged
+against its row's limit, to doc/crossings.md. Both generate build/seitia_corners.toml, which includes
+signoff/seitia.toml and adds their corners, run `signoff sim` on it one corner at a time, and take
+about ten seconds each. Every script takes its corners from signoff/seitia.toml through
+seitia/corners.py, which also writes the kit header of a plain deck. CI (.ci/run) runs `make test` and
 `signoff run` on every configuration in signoff/, prints signoff/pending and fails on SIGNOFF FAIL.
 Every package that the project imports (numpy, scipy, matplotlib, pytest) is served by PyPI.
 
@@ -184,6 +191,7 @@ Schematics carry junction areas and the kit's cparasitic wire loads.
 signoff/pending lists every row that is missed and every part not built yet, each with its reason.
 In short: the transimpedance and the input noise miss their limits at the hot corners
 (doc/notes/chain-gain-bandwidth.md), the core's layout, the Verilog-A model and their planted faults
-are not built, stages 2 and 3 have spirals that equation 5.4 cannot give, and the runs at the
-crossings outside the locked corners are not done. doc/design_review.rst keeps the design review
+are not built, stages 2 and 3 have spirals that equation 5.4 cannot give, and the transimpedance
+misses at two of the three crossings outside the locked corners (doc/crossings.md), which are not
+mended yet. doc/design_review.rst keeps the design review
 table and doc/notes/ a note on each design failure met.
