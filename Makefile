@@ -25,7 +25,7 @@ test: deps
 
 # Derive the spirals and write the chain model's report
 inductors: deps
-	$(PYTHON) -m seitia.chain_model --report doc/inductors.md
+	$(PYTHON) -m seitia.inductors --report doc/inductors.md
 
 signoff: deps
 	signoff run $(CONFIG)

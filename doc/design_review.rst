@@ -20,17 +20,18 @@ here are `signoff run signoff/seitia.toml` on commit b087fb6 unless stated other
        self-resonates below 4 GHz and its ports load every node with a few hundred ohms.
      - high
      - Every spiral is held to 5 nH (1.59, 0.39 and 0.33 nH). Each spiral faces its stage input.
-       Stages 2 and 3 run with light feedback, where equation 5.4 has no solution, so their spirals
-       come from the chain search. That gap is listed in signoff/pending.
+       Stages 2 and 3 run with light feedback, where the exact cancellation condition has no
+       solution up to 20 nH, so their spirals come from the chain search. That gap is listed in
+       signoff/pending.
      - `make inductors` fails on any spiral over 5 nH (test_spiral_check_fails_on_6nh). The ac
        row at every corner.
    * - 2
      - Exact zero-pole cancellation leaves a pair with a damping of 0.5, 3.3 dB of peaking and
        30 % overshoot.
      - high
-     - Stage 1's spiral is 0.28 times its cancellation value. The chain model's damping rule (0.65 at
-       tt) gives 1.14 nH, while the design uses 1.59 nH for bandwidth at the slow corners, with a
-       chain-model damping of 0.48. The whole circuit peaks by 0.28 dB at most (ff_cold) and its
+     - Stage 1's exact cancellation value is 1.37 nH at tt (equation 5.4 gives 5.66 nH). The chain
+       model's damping rule (0.65 at tt) lowers it by a factor of 0.82 to 1.12 nH, while the design
+       uses 1.59 nH for bandwidth at the slow corners, with a chain-model damping of 0.47. The whole circuit peaks by 0.28 dB at most (ff_cold) and its
        step overshoots by 1.3 % at most.
      - Peaking and pulse rows at every corner. The fitted poles and zeros in doc/inductors.md.
    * - 3

@@ -108,10 +108,12 @@ Four things differ from the plan's block table, each for a reason found in simul
 The replica chain is an exact copy of the main chain, with the same spiral values, and its input
 carries a 10 um by 10 um cap_cmim (150 fF) in place of the photodiode. Its sink carries the main
 sink's standing current through a gate filter equal to the main sink's, so both inputs see the same
-supply coupling. Stage 1's spiral is below the zero-pole cancellation value of the thesis by Ghasemi,
-chapter 5, equation 5.4 (5.69 nH at tt), and equation 5.4 has no solution for stages 2 and 3 at their
-light feedback. doc/inductors.md gives the derivation, the fitted poles and zeros and the chain
-model's agreement with ngspice (0.05 dB up to 10 GHz at tt).
+supply coupling. The chain model solves each spiral from the exact zero-pole cancellation condition.
+At tt stage 1 cancels at 1.37 nH, and its damping rule (0.65) gives 1.12 nH, so stage 1's 1.59 nH
+spiral lies above both. Equation 5.4 of the thesis by Ghasemi, chapter 5, gives 5.66 nH for the same
+stage. Stages 2 and 3 have no exact value up to 20 nH at their light feedback. doc/inductors.md gives
+the derivation, the choice of spiral order, the fitted poles and zeros and the chain model's agreement
+with ngspice (0.013 dB up to 10 GHz at tt).
 
 ### Headroom and output level
 
@@ -184,6 +186,6 @@ Schematics carry junction areas and the kit's cparasitic wire loads.
 signoff/pending lists every row that is missed and every part not built yet, each with its reason.
 In short: the transimpedance and the input noise miss their limits at the hot corners
 (doc/notes/chain-gain-bandwidth.md), the core's layout, the Verilog-A model and their planted faults
-are not built, stages 2 and 3 have spirals that equation 5.4 cannot give, and the runs at the
+are not built, stages 2 and 3 have spirals that the cancellation condition cannot give, and the runs at the
 crossings outside the locked corners are not done. doc/design_review.rst keeps the design review
 table and doc/notes/ a note on each design failure met.
