@@ -1,28 +1,43 @@
-* seitia beta-multiplier bias
-.subckt seitia_bias vbn vdd vss
+* seitia bias
+.subckt seitia_bias vbn vref vpgo vpg vdd vss
 
-* Set the current with the NMOS pair
-XM1 vbn vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ moderate inversion at 20 uA, a copy stays saturated down to 0.1 V at ss_cold
-XM2 vbp vbn nr vss sg13_lv_nmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u $ four times XM1 in the same 5 um fingers, K = 4
-XR1 nr vss vss rppd w=1u l=13.5u $ about 3.5 kOhm for 20 uA at tt with K = 4
+* Hold the stage copy at constant gm
+* XM1 is a copy of the stage device at the stage density. The OTA keeps the drains of XM1
+* and XM2 equal, so the loop settles where gm1 times XRB is fixed by K = 4 alone, and the
+* short channel's drain-voltage sensitivity drops out.
+XM1 vref vref vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=7.36u pd=5.76u $ two 2.5 um fingers like the stages, about 100 uA
+XM2 n2 vref ns vss sg13_lv_nmos w=20u l=0.13u ng=8 as=5.2p ad=3.8p ps=23.5u pd=23.04u $ K = 4 in the same fingers
+XRB ns vss vss rppd w=2u l=5.573u $ 757 ohm sets 28 uA/um, an rppd like the stage loads
+XM3 vref vpg vdd vdd sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ equal sources for both branches
+XM4 n2 vpg vdd vdd sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ matches XM3
 
-* Mirror through the PMOS pair
-XM3 vbn vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ VSG near 0.5 V leaves XM2 about 0.48 V at 1.08 V
-XM4 vbp vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ matches XM3
+* Compare the two drains
+XMt otail vbn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 2.5 uA tail
+XMa da n2 otail vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ weak inversion
+XMb vpgo vref otail vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XMa
+XMc da da vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror load
+XMd vpgo da vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XMc
+XCc vpgo vdd cap_cmim w=15u l=15u $ dominant pole, holds vpg to vdd
+
+* Mirror the reference for the other blocks
+XM5 vbn vpg vdd vdd sg13_lv_pmos w=4.3u l=1u ng=1 as=1.46p ad=1.46p ps=9.28u pd=9.28u $ about 33 uA
+XMn vbn vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ the diode that the other blocks copy
 
 * Start from the zero-current state
-XS1 sense vss vdd vdd sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak pull-up, 0.6 to 1.8 uA standing current
-XS2 sense vbn vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ tens of times stronger than XS1, holds sense within 40 mV of vss
-XS3 vbp sense vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, it conducts only until the reference runs
+XS1 sense vss vdd vdd sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak pull-up
+XS2 sense vbn vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ holds sense low once vbn runs
+XS3 vpg sense vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pulls the sources on
 
-* Decouple vbn
-* The loop leaves vbn about 30 dB below the supply ripple at low frequency. The cap rolls that
-* off from about 10 MHz (6 dB lower at 100 MHz with a 1 mA tail on vbn) and holds vbn against
-* the tail drains that couple onto it through Cgd.
-XC1 vbn vss cap_cmim w=36u l=36u $ 1.9 pF buys the 6 dB for about 1300 um2
+* Decouple the outputs
+XC1 vbn vss cap_cmim w=36u l=36u $ 1.9 pF
+XC2 vref vss cap_cmim w=20u l=20u $ 0.6 pF
 
 * Load the inner nets
-XC2 vbp vss cparasitic c=2f $ short net
-XC3 nr vss cparasitic c=2f $ short net
-XC4 sense vss cparasitic c=2f $ short net
+XC3 n2 vss cparasitic c=2f
+XC4 ns vss cparasitic c=2f
+XC5 vpg vss cparasitic c=2f
+XC9 vpgo vss cparasitic c=2f
+XC6 otail vss cparasitic c=2f
+XC7 da vss cparasitic c=2f
+XC8 sense vss cparasitic c=2f
 .ends seitia_bias

@@ -1,27 +1,23 @@
 * seitia three-stage chain
 .include seitia_stage.sp
 
-.subckt seitia_chain in d1 f1 d2 f2 d3 f3 vdd vss
+.subckt seitia_chain in d1 f1 d2 f2 d3 f3 vb1 vb2 vdd vss
 
 * stage 1, transimpedance
-* 148 um at about 22 uA/um keeps gm/ID near 10 /V. The 132 ohm feedback (55 ohm rsil, 77 ohm
-* rhigh) sets about 42 dBOhm and keeps L1 under 2 nH.
-X1 in d1 f1 vdd vss seitia_stage w=148.2u ng=60 rlw=7.2u rll=4.55u rfw=2u rfl=14.5u rhw=13u rhl=0.61u
+* 159.69 um at the reference density of about 28 uA/um. The 198 ohm feedback keeps R - 1/Gm
+* under the 194 ohm at which the feedback zero stays real, so stage 1 has a cancelling spiral.
+X1 in d1 f1 vdd vss seitia_stage w=159.69u ng=64 rlw=6.4u rll=7.908u rfw=2u rfl=7.216u rpw=2u rpl=1.025u
 
-* stage 2, open loop in all but name
-* Its 1.3 kohm feedback mostly sets the DC level, so stage 2 drives stage 3's low input
-* resistance as a transconductor.
-X2 d1 d2 f2 vdd vss seitia_stage w=87.38u ng=34 rlw=6.3u rll=4.55u rfw=2u rfl=157.3u rhw=1.5u rhl=0.71u
+* stage 2, gain
+* Its 749 ohm feedback is light, so stage 2 drives stage 3 mostly as a transconductor.
+X2 d1 d2 f2 vdd vss seitia_stage w=95.27u ng=38 rlw=3.8u rll=4.406u rfw=2u rfl=30.974u rpw=2u rpl=4.643u
 
-* stage 3, drives the buffer
-X3 d2 d3 f3 vdd vss seitia_stage w=43.74u ng=18 rlw=3u rll=4.61u rfw=2u rfl=101.8u rhw=2u rhl=0.61u
+* stage 3, drives the buffer and the offset loop
+X3 d2 d3 f3 vdd vss seitia_stage w=38.69u ng=16 rlw=1.5u rll=1.652u rfw=2u rfl=132.780u rpw=2u rpl=20.144u
 
-* wire loads on the nets that leave the core for the spirals
-XC1 d1 vss cparasitic c=10f
-XC2 f1 vss cparasitic c=10f
-XC3 d2 vss cparasitic c=10f
-XC4 f2 vss cparasitic c=10f
-XC5 d3 vss cparasitic c=10f
-XC6 f3 vss cparasitic c=10f
-XC7 in vss cparasitic c=10f
+* Bleed the first two drains
+* Each bleed carries the part of the stage current that the load cannot at low supply, so the
+* load can be larger than the headroom alone allows. Its gate is held to vdd by the servo's cap.
+XB1 d1 vb1 vdd vdd sg13_lv_pmos w=188.8u l=0.13u ng=38 as=37.36p ad=35.87p ps=213.8u pd=203.2u $ up to about 15 uA/um at ss_cold with 0.35 V across it
+XB2 d2 vb2 vdd vdd sg13_lv_pmos w=87.1u l=0.13u ng=18 as=18p ad=16.55p ps=104.2u pd=93.94u $ same density as XB1
 .ends seitia_chain

@@ -4,7 +4,7 @@
 * Mirror vbn into the local reference
 XMb pbias vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.4 of the bias diode, about 9.5 uA
 XMp1 pbias pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ gate bias for every PMOS source in the block
-XMp2 nref pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches XMp1, feeds the sink reference
+XMp2 nref pbias vdd vdd sg13_lv_pmos w=1.12u l=1u ng=1 as=0.38p ad=0.38p ps=2.92u pd=2.92u $ a quarter of XMp1, feeds the sink reference
 XMr nref nref nrs vss sg13_lv_nmos w=0.7u l=0.4u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ one twentieth of a sink
 XRr nrs vss vss rppd w=0.5u l=13.7u $ 7.2 kOhm, twenty times the sink resistor
 

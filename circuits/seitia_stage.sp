@@ -1,8 +1,8 @@
 * seitia gain stage
 * The spiral sits outside, from fb to in, so that one of its substrate shunts lands on the
-* low-impedance input node. An rhigh piece in series with the rsil cancels the rsil's
-* +3100 ppm/K, which otherwise walks the feedback zero off the pole it cancels.
-.subckt seitia_stage in out fb vdd vss w=20u ng=8 rlw=6u rll=5u rfw=2u rfl=40u rhw=2u rhl=1u
+* low-impedance input node. The feedback resistor is mostly rppd, the family of the load, so
+* the two move together over the corners, with the rsil piece that the technique asks for.
+.subckt seitia_stage in out fb vdd vss w=20u ng=8 rlw=2u rll=4u rfw=2u rfl=1u rpw=2u rpl=2u
 .param wf={w/ng}
 
 * gain device, even finger count so both ends are source
@@ -13,7 +13,7 @@ XM1 out in vss vss sg13_lv_nmos w={w} l=0.13u ng={ng}
 * load and feedback resistors
 XRL vdd out vss rppd w={rlw} l={rll}
 XRF out fh vss rsil w={rfw} l={rfl}
-XRH fh fb vss rhigh w={rhw} l={rhl}
+XRP fh fb vss rppd w={rpw} l={rpl}
 
 * wire loads
 XC1 out vss cparasitic c=2f

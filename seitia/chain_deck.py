@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from seitia import measure
-from seitia.chain_netlist import CIRCUITS, MOS_MODELS, RESISTOR_MODELS, SIGNAL_PORTS
+from seitia.chain_netlist import CIRCUITS, MOS_MODELS, RESISTOR_MODELS, ROOT, SIGNAL_PORTS
 from seitia.opread import SimulationError, model_lines, read_figures, run_deck
 from seitia.stage_model import GROUND, Capacitor, ModelError, Mos, Network, Resistor, add_element, spiral_values
 
@@ -32,6 +32,9 @@ SPIRAL_ELEMENTS = (
     ("rsia", "r", "resistance"),
     ("csia", "c", "capacitance"),
 )
+
+
+LOAD_DECK = ROOT / "benches" / "load.sp"
 
 
 def deck_text(topology, corner, circuits=CIRCUITS, holds=None):
@@ -195,10 +198,41 @@ class CornerRun:
 
 
 def simulate_corner(topology, corner, folder, circuits=CIRCUITS, holds=None):
-    """Run the deck at one corner and read the stages, the chain's parts and the chain's response."""
+    """Run the deck at one corner and read the stages, the chain's parts and the chain's response.
+
+    Held ports without a given level take the one that the whole front end settles at.
+    """
     folder = pathlib.Path(folder)
+    holds = dict(holds or {})
+    missing = [port for port in topology.held if port not in holds]
+    if missing:
+        holds.update(front_end_levels(missing, corner, folder / "front_end", circuits))
     log = run_deck(deck_text(topology, corner, circuits, holds), folder)
     return read_corner(topology, corner, log, folder)
+
+
+def front_end_levels(nets, corner, folder, circuits=CIRCUITS):
+    """DC level of each named net of the closed front end, with its photodiode and loads."""
+    lines = [
+        f"* seitia front end levels, corner {corner.name}",
+        model_lines(corner),
+        f".include {circuits / 'seitia.sp'}",
+        f".include {LOAD_DECK}",
+        ".options reltol=1e-4 method=gear",
+        "Vdd vdd 0 {vdd}",
+        "Iphoto 0 inp dc 0",
+        "Cpd inp 0 150f",
+        "Xdut inp outp outn vdd 0 seitia",
+        "Xloadp outp vdd 0 seitia_next_stage",
+        "Xloadn outn vdd 0 seitia_next_stage",
+        ".control",
+        "set num_threads=1",
+        "op",
+    ]
+    lines += [f'let level_{net} = v(xdut.{net})\necho "level_{net} = $&level_{net}"' for net in nets]
+    lines += [".endc", ".end", ""]
+    figures = read_figures(run_deck("\n".join(lines), folder), [f"level_{net}" for net in nets])
+    return {net: figures[f"level_{net}"] for net in nets}
 
 
 def read_corner(topology, corner, log, folder):

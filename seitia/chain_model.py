@@ -25,9 +25,9 @@ from seitia.stage_model import (
 # Derivation
 CEILING_H = 20e-9
 DAMPING_TARGET = 0.65
+OVERSHOOT_LIMIT_PCT = 6.8
 FACTOR_STEP = 0.01
 FACTOR_STEPS = 99
-COARSE_STEPS = 10
 FACINGS = ("input", "drain")
 
 
@@ -217,50 +217,32 @@ class Derivation:
 
 
 def derive_inductances(topology, run, facings=None, scales=None, ceiling=CEILING_H, estimates=True):
-    """Exact value of each stage, then damping factors until every pair of the chain is damped.
+    """Exact value of each stage, then one damping factor on every derived spiral.
 
     Each exact value is found with the other spirals at their seitia.sp values. A stage whose
     exact value lies above the spiral limit, or that has none below the ceiling, gets no derived
-    spiral and keeps its seitia.sp spiral. Then the stage that takes the largest share in the
-    least damped pair loses ten steps at a time, and each factor is raised one step at a time for
-    as long as every pair stays damped.
+    spiral and keeps its seitia.sp spiral. The factor starts at 1 and falls in steps until the
+    chain's step response at tt overshoots by at most OVERSHOOT_LIMIT_PCT, the overshoot of a
+    lone pair with a damping ratio of DAMPING_TARGET. The response is judged rather than the
+    pair, because the feedback zero sits beside the remaining pair and flattens it.
     """
     used = used_inductances(topology)
     count = len(topology.stages)
     exacts = [exact_value(topology, run, k, used, facings, scales, ceiling) for k in range(count)]
     guesses = [estimate_value(topology, run, k, used, facings, scales, ceiling) if estimates else None for k in range(count)]
     bases = [e.inductance if e is not None and e.inductance <= SPIRAL_LIMIT_H else None for e in exacts]
-    steps = [0] * count
 
-    def inductances():
-        return [base * (1 - FACTOR_STEP * step) if base is not None else spiral for base, step, spiral in zip(bases, steps, used)]
+    def inductances(factor):
+        return [base * factor if base is not None else spiral for base, spiral in zip(bases, used)]
 
-    def weakest():
-        weak = [pair for pair in chain_pairs(topology, run, inductances(), facings, scales) if damping(pair[0]) < DAMPING_TARGET]
-        return min(weak, key=lambda pair: damping(pair[0])) if weak else None
+    # Lower the factor until the step settles within the overshoot limit
+    steps = 0
+    while steps < FACTOR_STEPS and step_overshoot_pct(topology, run, inductances(1 - FACTOR_STEP * steps), facings, scales) > OVERSHOOT_LIMIT_PCT:
+        steps += 1
+    factor = round(1 - FACTOR_STEP * steps, 6)
+    settled = step_overshoot_pct(topology, run, inductances(factor), facings, scales) <= OVERSHOOT_LIMIT_PCT
 
-    # Lower the owner of the least damped pair in coarse steps
-    settled = False
-    for _ in range(count * FACTOR_STEPS // COARSE_STEPS + 1):
-        pair = weakest()
-        if pair is None:
-            settled = True
-            break
-        owners = [k for k in np.argsort(pair[1])[::-1] if bases[k] is not None and steps[k] + COARSE_STEPS <= FACTOR_STEPS]
-        if not owners:
-            break
-        steps[owners[0]] += COARSE_STEPS
-
-    # Give back single steps while the chain stays damped
-    if settled:
-        for k in range(count):
-            while steps[k] > 0:
-                steps[k] -= 1
-                if weakest() is not None:
-                    steps[k] += 1
-                    break
-
-    pairs = chain_pairs(topology, run, inductances(), facings, scales)
+    pairs = chain_pairs(topology, run, inductances(factor), facings, scales)
     derivations = []
     for k in range(count):
         owned = [pole for pole, shares in pairs if int(np.argmax(shares)) == k]
@@ -268,9 +250,15 @@ def derive_inductances(topology, run, facings=None, scales=None, ceiling=CEILING
         if bases[k] is None:
             derivations.append(Derivation(guesses[k], exacts[k], None, None, zeta))
         else:
-            factor = round(1 - FACTOR_STEP * steps[k], 6)
             derivations.append(Derivation(guesses[k], exacts[k], factor, bases[k] * factor if settled else None, zeta))
     return derivations
+
+
+def step_overshoot_pct(topology, run, inductances, facings=None, scales=None):
+    """Overshoot of the chain's step response in per cent of its settled value."""
+    network = chain_network(topology, run, inductances, facings, scales)
+    values, settled = network.step_response(topology.input, topology.output)
+    return max(0.0, float(np.max(values / settled)) - 1.0) * 100
 
 
 def final_inductances(topology, derivations):

@@ -59,7 +59,9 @@ class BenchRun:
 def generate(path=GENERATED, root=ROOT):
     """Write the configuration that adds the sensitivity steps and the crossings to the locked corners."""
     locked = corners.read_corners(root / INCLUDED, root)
-    extra = [corner for _, corner in corners.sensitivity_steps(locked["tt"])] + corners.crossings(locked)
+    # A crossing that the configuration already runs as a corner is not added again
+    crossings = [corner for corner in corners.crossings(locked) if corner.name not in locked]
+    extra = [corner for _, corner in corners.sensitivity_steps(locked["tt"])] + crossings
     clashes = [corner.name for corner in extra if corner.name in locked]
     if clashes:
         raise corners.ConfigError(f"generated corners clash with locked ones: {', '.join(clashes)}")

@@ -25,6 +25,7 @@ BRANCH_JUMP = 0.5
 REAL_TOLERANCE = 1e-6
 MEETING_TOLERANCE = 1e-6
 DOUBLET_GAP = 0.02
+COMPANION_SLOPE = -0.5
 EIGEN_SCALE = 1e10
 
 
@@ -152,6 +153,19 @@ class Network:
                 self.g_entries += [(n, branch, sign), (branch, n, sign)]
         self.c_entries.append((branch, branch, -value))
 
+    def step_response(self, source, sink, interval=0.5e-12, count=8000):
+        """Voltage at `sink` after a 1 A step into `source`, by backward Euler, and its settled value."""
+        g, c = self.matrices()
+        drive = np.zeros(g.shape[0])
+        drive[self.index[source]] = 1.0
+        factors = scipy.linalg.lu_factor(c / interval + g)
+        state = np.zeros(g.shape[0])
+        values = np.empty(count)
+        for k in range(count):
+            state = scipy.linalg.lu_solve(factors, c @ state / interval + drive)
+            values[k] = state[self.index[sink]]
+        return values, float(np.linalg.solve(g, drive)[self.index[sink]])
+
     def copy(self):
         network = Network()
         network.index = dict(self.index)
@@ -271,6 +285,17 @@ def cancellation_inductance(r, ci, co, cf, gm, go):
     return (r * (ci + co) + r**2 * (ci * go + cf * gm)) / (go + gm)
 
 
+def largest_real_zero_resistance(gm):
+    """Largest feedback resistance at which the stage's feedback zero can still be real.
+
+    At the zero the feedback branch, R in series with the spiral's L shunted by its Cs, equals
+    1/Gm, so (R - 1/Gm) L Cs s^2 + L s + (R - 1/Gm) = 0. Its roots are real only while
+    R - 1/Gm <= sqrt(L / Cs) / 2, and the spiral model scales Cs with L, so the bound holds for
+    every l. Above it the zero is the spiral's self-resonance and meets no real pole.
+    """
+    return 1 / gm + 0.5 * math.sqrt(SPIRAL_REFERENCE_H / SPIRAL_CS)
+
+
 def zero_estimate(r, gm, inductance):
     """Left-half-plane feedback zero in rad/s, (R/L)(1 - 1/(Gm R))."""
     return r / inductance * (1 - 1 / (gm * r))
@@ -292,7 +317,7 @@ class Step:
 
 
 def exact_inductance(network_at, stage, chain, r, gm, ceiling):
-    """Smallest l up to `ceiling` at which the stage's feedback zero meets the real pole it walks onto.
+    """The l up to `ceiling` at which the stage's feedback zero meets the lowest real pole it reaches.
 
     network_at(l) is the whole model with the stage's spiral at l. `stage` names the stage's input,
     output and own nodes, and `chain` the model's input and output. The zero starts as the stage's
@@ -300,7 +325,8 @@ def exact_inductance(network_at, stage, chain, r, gm, ceiling):
     like the chain's poles. The zero meets a pole when it is real and passes below the magnitude of
     a branch that was real on the step before. A branch that turns complex in the same step still
     counts, because the pole that a zero approaches often joins the remaining pair just before the
-    two meet. A pole that another zero of the chain already cancels is passed over. Returns None if
+    two meet. A pole that another zero of the chain already cancels is passed over, and so is the
+    pole that the spiral brings beside its own zero, which falls with it as 1/l. Returns None if
     the zero meets no pole below the ceiling, or if Gm R is at most 1, which leaves no
     left-half-plane zero.
     """
@@ -330,14 +356,17 @@ def exact_inductance(network_at, stage, chain, r, gm, ceiling):
     if start >= ceiling:
         return None
     previous = None
+    meetings = []
     for inductance in np.geomspace(start, ceiling, math.ceil(math.log10(ceiling / start) * STEPS_PER_DECADE) + 1):
         current = step(inductance, previous)
         pole = _crossing(previous, current) if previous else None
         meeting = _refine(step, previous, current, pole) if pole is not None else None
         if meeting:
-            return meeting
+            meetings.append(meeting)
         previous = current
-    return None
+
+    # Take the lowest real pole that the zero reaches below the ceiling
+    return min(meetings, key=lambda m: abs(m.pole)) if meetings else None
 
 
 def _upper(values):
@@ -368,7 +397,13 @@ def _crossing(before, after):
         if np.any(abs(others - pole) <= DOUBLET_GAP * abs(pole)):
             continue
         branch = _follow(pole, after.poles)
-        if branch is not None and abs(after.zero) <= abs(branch):
+        if branch is None:
+            continue
+        # Pass over the pole that the spiral itself brings, which falls with the zero as 1/l
+        slope = math.log(abs(branch) / abs(pole)) / math.log(after.inductance / before.inductance)
+        if slope < COMPANION_SLOPE:
+            continue
+        if abs(after.zero) <= abs(branch):
             return pole
     return None
 

@@ -73,7 +73,7 @@ def test_resistor_end_capacitance_from_the_kit_figures():
 def test_topology_reads_the_main_chain():
     topology = read_topology()
     assert [stage.input for stage in topology.stages] == ["in", "d1", "d2"]
-    assert topology.held == ()
+    assert topology.held == ("vb1", "vb2")
     for stage, spiral, facing in zip(topology.stages, topology.spirals, topology.facings):
         assert {spiral.a, spiral.b} == {stage.joint, stage.input} and facing == "input"
         assert 0 < spiral.inductance <= chain_model.SPIRAL_LIMIT_H

@@ -1,7 +1,8 @@
-"""Tests of the chain sizing file"""
+"""Tests of the chain sizing search"""
 
 import importlib.util
 import json
+import math
 import pathlib
 
 import numpy as np
@@ -11,25 +12,29 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("chain_search", ROOT / "tools" / "chain_search.py")
 chain_search = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(chain_search)
+SIZING = ROOT / "tools" / "chain_sizing.json"
 
 
-def test_committed_sizing_reads():
-    sizing = chain_search.read_sizing(ROOT / "tools" / "chain_sizing.json")
-    first = sizing["stages"][0]
-    print(f"stage 1: {first}")
-    assert first["width_um"] == pytest.approx(148.35, abs=0.01)
-    assert first["feedback_ohm"] == pytest.approx(131.6, abs=0.1)
-    assert sizing["stages"][2]["load_ohm"] == pytest.approx(421.7, abs=0.1)
+def test_committed_sizing_matches_the_chain(tmp_path):
+    # The committed sizing, written into a copy of circuits/, must give back the committed chain
+    sizing = chain_search.read_sizing(SIZING)
+    print(f"stage 1: {sizing['stages'][0]}")
+    chain_search.write_circuits(tmp_path, sizing)
+    written = (tmp_path / "seitia_chain.sp").read_text()
+    committed = (ROOT / "circuits" / "seitia_chain.sp").read_text()
+    for name in ("X1 ", "X2 ", "X3 ", "XB1 ", "XB2 "):
+        line = next(l for l in committed.splitlines() if l.startswith(name))
+        assert line.split(" $")[0] in written
 
 
 def test_vector_keeps_the_search_order(tmp_path):
-    sizing = chain_search.read_sizing(ROOT / "tools" / "chain_sizing.json")
+    sizing = chain_search.read_sizing(SIZING)
     vector = chain_search.to_vector(sizing)
-    # widths, loads, feedbacks and spirals, each for stages 1 to 3, then the ratio
+    # widths, loads and feedbacks, each for stages 1 to 3, then the density
     assert vector[1] == sizing["stages"][1]["width_um"]
     assert vector[3] == sizing["stages"][0]["load_ohm"]
-    assert vector[11] == sizing["stages"][2]["spiral_nh"]
-    assert vector[12] == sizing["feedback_rhigh_to_rsil"]
+    assert vector[8] == sizing["stages"][2]["feedback_ohm"]
+    assert vector[9] == sizing["density_ua_per_um"]
     path = tmp_path / "sizing.json"
     chain_search.write_sizing(path, chain_search.from_vector(vector))
     assert chain_search.read_sizing(path) == sizing
@@ -39,16 +44,56 @@ def test_vector_keeps_the_search_order(tmp_path):
 
 @pytest.mark.parametrize("damage", ["drop", "negative", "text", "list"])
 def test_damaged_sizing_fails(tmp_path, damage):
-    data = json.loads((ROOT / "tools" / "chain_sizing.json").read_text())
+    data = json.loads(SIZING.read_text())
     if damage == "drop":
-        del data["stages"][1]["spiral_nh"]
+        del data["stages"][1]["load_ohm"]
     elif damage == "negative":
         data["stages"][0]["load_ohm"] = -174.3
     elif damage == "text":
-        data["feedback_rhigh_to_rsil"] = "1.4"
+        data["density_ua_per_um"] = "20"
     else:
         data = list(chain_search.to_vector(data))
-    path = tmp_path / "sizing.json"
+    path = tmp_path / "bad.json"
     path.write_text(json.dumps(data))
     with pytest.raises(chain_search.SizingError):
         chain_search.read_sizing(path)
+
+
+def test_missing_sizing_fails(tmp_path):
+    with pytest.raises(chain_search.SizingError):
+        chain_search.read_sizing(tmp_path / "none.json")
+
+
+def test_sizing_rules_on_hand_numbers():
+    # 100 um at 20 uA/um is 2 mA, of which a 400 ohm load at 1.1 times its value carries
+    # 0.38 V / 440 ohm = 0.864 mA at the lowest headroom, so the bleed takes 1.136 mA at 18 uA/um
+    stage = {"width_um": 100.0, "load_ohm": 400.0, "feedback_ohm": 200.0}
+    assert chain_search.bleed_width(stage, 20.0) == pytest.approx(63.1, abs=0.05)
+    # At the reference density the constant-gm cell keeps its 950 ohm, and a higher density needs less
+    assert chain_search.reference_ohm(19.4) == pytest.approx(950.0)
+    assert chain_search.reference_ohm(2 * 19.4) == pytest.approx(950.0 * 2 ** -0.63)
+    # A 1 kOhm rppd, 2 um wide, is about 7.4 squares beside its two 17.5 ohm heads
+    assert chain_search.rppd_length(1000.0, 2.0) == pytest.approx((1000 - 35) / 260 * 2.006)
+
+
+def result(values, missing=0):
+    figures = {name: {"zt_dbohm": zt, "bw_ghz": 5.0, "peaking_db": 0.0, "noise_ua": 1.0, "supply_ma": 15.0}
+               for name, zt in values.items()}
+    return {"figures": figures, "configured": list(values), "missing": missing, "spirals_nh": [1.0, 0.3, 0.3]}
+
+
+def test_score_takes_the_worst_corner_in_either_order():
+    first = chain_search.score(result({"tt": 57.0, "ss_hot": 55.5}))
+    second = chain_search.score(result({"ss_hot": 55.5, "tt": 57.0}))
+    assert first == second == pytest.approx(55.5)
+
+
+def test_score_counts_a_missing_spiral_and_a_narrow_band():
+    base = result({"tt": 57.0, "ss_hot": 55.5})
+    assert chain_search.score(result({"tt": 57.0, "ss_hot": 55.5}, missing=1)) == pytest.approx(55.5 - chain_search.MISSING_SPIRAL_DB)
+    base["figures"]["ss_hot"]["bw_ghz"] = chain_search.BANDWIDTH_MIN_GHZ - 0.1
+    assert chain_search.score(base) == pytest.approx(55.5 - 1.0)
+
+
+def test_failed_candidate_scores_nothing():
+    assert chain_search.score({"sizing": {}, "error": "ngspice failed"}) == -math.inf

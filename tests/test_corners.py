@@ -38,7 +38,7 @@ def fake_kit(root, monkeypatch):
     return models
 
 
-def test_real_configuration_has_the_five_corners():
+def test_real_configuration_has_the_locked_corners_and_two_crossings():
     found = corners.read_corners()
     expected = {
         "tt": ("tt", 1.2, 27, "typ"),
@@ -46,6 +46,8 @@ def test_real_configuration_has_the_five_corners():
         "ss_hot": ("ss", 1.08, 105, "wcs"),
         "ff_cold": ("ff", 1.32, -40, "bcs"),
         "ff_hot": ("ff", 1.32, 105, "bcs"),
+        "ff_hot_1v08": ("ff", 1.08, 105, "bcs"),
+        "ss_cold_bcs": ("ss", 1.08, -40, "bcs"),
     }
     assert list(found) == list(expected)
     for name, (process, vdd, temp, passives) in expected.items():

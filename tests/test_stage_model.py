@@ -7,7 +7,7 @@ import pytest
 import scipy.optimize
 
 from seitia import stage_model
-from seitia.stage_model import Capacitor, ModelError, Mos, Network, Resistor, SpiralLimitError, add_element
+from seitia.stage_model import Capacitor, ModelError, Mos, Network, Resistor, SpiralLimitError, add_element, add_spiral
 
 GHZ = 2 * math.pi * 1e9
 STAGE = ("in", "out", ["fb", "l#branch"])
@@ -110,14 +110,69 @@ def known_chain(inductance, doublet=False):
     return network
 
 
-@pytest.mark.parametrize("doublet, pole_hz", [(False, 20e9), (True, 5e9)])
-def test_exact_condition_on_a_known_chain(doublet, pole_hz):
-    meeting = stage_model.exact_inductance(lambda l: known_chain(l, doublet), STAGE, ("w", "out"), 200.0, 50e-3, 20e-9)
+@pytest.mark.parametrize("doublet, ceiling, pole_hz", [(False, 20e-9, 5e9), (True, 20e-9, 5e9), (False, 3e-9, 20e9)])
+def test_exact_condition_on_a_known_chain(doublet, ceiling, pole_hz):
+    # The zero passes the 20 GHz pole first and the 5 GHz pole at four times that l. It is meant
+    # for the lowest pole it reaches, so a ceiling between the two leaves it the 20 GHz pole.
+    meeting = stage_model.exact_inductance(lambda l: known_chain(l, doublet), STAGE, ("w", "out"), 200.0, 50e-3, ceiling)
     expected = (200.0 - 1 / 50e-3) / (2 * math.pi * pole_hz)
     print(f"met {abs(meeting.pole) / GHZ:.3f} GHz at {meeting.inductance * 1e9:.4f} nH, expected {expected * 1e9:.4f} nH")
     assert meeting.inductance == pytest.approx(expected, rel=1e-6)
     assert meeting.pole == pytest.approx(-2 * math.pi * pole_hz, rel=1e-9)
     assert meeting.zero == pytest.approx(2 * math.pi * pole_hz, rel=1e-6)
+
+
+def spiral_chain(inductance):
+    """A one-way 5 GHz pole ahead of a stage with the spiral pi model in its feedback."""
+    network = Network()
+    network.conductance("w", "0", 2 * math.pi * 5e9 * 100e-15)
+    network.capacitance("w", "0", 100e-15)
+    pole_line(network, "w", "in", 1 / 60.0, 200e-15, 1e-3)
+    network.add("g", "out", "in", 35e-3)
+    network.conductance("out", "0", 1 / 300.0)
+    network.capacitance("out", "0", 60e-15)
+    add_element(network, Resistor("r", "out", "fb", 172.0))
+    network.capacitance("fb", "0", 2e-15)
+    add_spiral(network, "l", "fb", "in", inductance)
+    return network
+
+
+SPIRAL_STAGE = ("in", "out", ["fb", "l.mid", "l.na", "l.nb", "l.ls#branch"])
+
+
+@pytest.mark.parametrize("ceiling, pole_hz", [(3e-9, None), (5e-9, 5e9)])
+def test_exact_condition_passes_the_spirals_own_pole(ceiling, pole_hz):
+    # The spiral's branch brings a pole beside the zero, which the zero overtakes near 0.78 nH and
+    # 39 GHz. That pole falls with the zero and is passed over, so below 3 nH nothing is met.
+    meeting = stage_model.exact_inductance(spiral_chain, SPIRAL_STAGE, ("w", "out"), 172.0, 35e-3, ceiling)
+    if pole_hz is None:
+        assert meeting is None
+    else:
+        print(f"met {abs(meeting.pole) / GHZ:.3f} GHz at {meeting.inductance * 1e9:.4f} nH")
+        assert abs(meeting.pole) / GHZ == pytest.approx(pole_hz / 1e9, rel=1e-3)
+
+
+def test_real_zero_bound():
+    # (R - 1/Gm) L Cs s^2 + L s + (R - 1/Gm) has real roots up to sqrt(L / Cs) / 2 = 193.6 ohm
+    gm = 40e-3
+    bound = stage_model.largest_real_zero_resistance(gm)
+    assert bound == pytest.approx(25.0 + 193.65, rel=1e-3)
+    inductance = 2e-9
+    cs = stage_model.spiral_values(inductance)["cs"]
+    for r, real in ((bound - 5, True), (bound + 5, False)):
+        roots = np.roots([(r - 1 / gm) * inductance * cs, inductance, r - 1 / gm])
+        assert bool(np.all(abs(roots.imag) < 1e-9 * abs(roots))) == real
+
+
+def test_step_response_of_one_pole():
+    # 1 A into 1 kOhm parallel 1 pF rises as 1 - exp(-t / 1 ns) to 1 kV, with no overshoot
+    network = Network()
+    network.conductance("a", "0", 1e-3)
+    network.capacitance("a", "0", 1e-12)
+    values, settled = network.step_response("a", "a", interval=1e-12, count=3000)
+    assert settled == pytest.approx(1e3)
+    assert values[999] / settled == pytest.approx(1 - math.exp(-1), abs=2e-3)
+    assert values.max() <= settled
 
 
 def test_exact_condition_below_the_meeting_finds_none():

@@ -1,21 +1,23 @@
-"""Local search over the chain sizes, on the whole front end at every corner.
+"""Chain sizing search with derived spirals
 
-    python3 tools/chain_search.py START.json GENERATIONS OUT.json [--workers N]
+    python3 tools/chain_search.py START.json GENERATIONS OUT.json [--derive first|all] [--workers N] [--seed S]
 
-A sizing file holds, for each of the three stages, the device width, load and feedback resistances
-and spiral, each under its name and unit, and the rhigh-to-rsil ratio of the feedback resistors.
-The score is the least transimpedance over the corners of signoff/seitia.toml, with penalties for
-bandwidth, peaking, bandwidth ratio and supply current.
+A sizing file names, for each of the three stages, the device width, load and feedback resistances,
+and the density that the bias holds the stage devices at. Each candidate is written into a copy of
+circuits/, its spirals are derived by the chain model at tt, and the whole front end is simulated at
+every corner of signoff/seitia.toml and at the crossing ff_cold_wcs. The score is the least
+transimpedance over the configuration's corners, with penalties for bandwidth, peaking, noise,
+supply current at tt and a stage left without a derived spiral.
 """
 
 import argparse
 import json
 import math
-import os
-import subprocess
+import re
+import shutil
 import sys
 import tempfile
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -23,23 +25,40 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from seitia import corners  # noqa: E402
+from seitia import chain_deck, chain_model, corners, measure, opread  # noqa: E402
+from seitia.chain_netlist import read_topology  # noqa: E402
 
 CIRCUITS = ROOT / "circuits"
-STAGE_FIELDS = ("width_um", "load_ohm", "feedback_ohm", "spiral_nh")
-RATIO_FIELD = "feedback_rhigh_to_rsil"
 STAGES = 3
+STAGE_FIELDS = ("width_um", "load_ohm", "feedback_ohm")
+DENSITY_FIELD = "density_ua_per_um"
 BOUNDS = {
-    "width_um": [(10, 150), (10, 120), (10, 120)],
-    "load_ohm": [(100, 800), (150, 1000), (150, 1500)],
-    "feedback_ohm": [(100, 800), (100, 2000), (100, 2000)],
-    "spiral_nh": [(0.3, 5), (0.3, 5), (0.3, 5)],
-    RATIO_FIELD: [(0.05, 2.5)],
+    "width_um": (10.0, 300.0),
+    "load_ohm": (100.0, 3000.0),
+    "feedback_ohm": (60.0, 5000.0),
+    DENSITY_FIELD: (8.0, 40.0),
 }
-BANDWIDTH_MIN_GHZ = 4.25
-CURRENT_MAX_MA = 16.2
-PER_DECK = 4
-POPULATION = 40
+
+# Judged figures
+BANDWIDTH_MIN_GHZ = 4.3
+PEAKING_MAX_DB = 1.0
+NOISE_MAX_UA = 1.8
+CURRENT_MAX_MA = 16.4
+MISSING_SPIRAL_DB = 20.0
+
+# Sizing rules
+RSIL_SHARE = 0.15
+FINGER_UM = 2.5
+BLEED_DENSITY_UA = 18.0
+BLEED_HEADROOM_V = 0.38
+SMALL_SPIRAL_NH = 0.3
+REFERENCE_OHM = 950.0
+REFERENCE_DENSITY_UA = 19.4
+DENSITY_EXPONENT = 0.63
+
+# Search
+POPULATION = 12
+PARENTS = 6
 
 
 # Read and write sizings
@@ -48,28 +67,28 @@ class SizingError(ValueError):
     """A sizing file that is missing a field or holds something other than positive numbers."""
 
 
+def _positive(value, label):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise SizingError(f"{label} must be a positive number, not {value!r}")
+    return float(value)
+
+
 def read_sizing(path):
     try:
         data = json.loads(Path(path).read_text())
     except (OSError, json.JSONDecodeError) as error:
         raise SizingError(f"cannot read {path}: {error}") from error
-    if not isinstance(data, dict) or set(data) != {"stages", RATIO_FIELD}:
-        raise SizingError(f"{path} must hold exactly stages and {RATIO_FIELD}")
+    if not isinstance(data, dict) or set(data) != {"stages", DENSITY_FIELD}:
+        raise SizingError(f"{path} must hold exactly stages and {DENSITY_FIELD}")
     stages = data["stages"]
     if not isinstance(stages, list) or len(stages) != STAGES:
         raise SizingError(f"{path} must hold {STAGES} stages")
-    for number, stage in enumerate(stages, 1):
+    sizing = {"stages": [], DENSITY_FIELD: _positive(data[DENSITY_FIELD], DENSITY_FIELD)}
+    for k, stage in enumerate(stages, 1):
         if not isinstance(stage, dict) or set(stage) != set(STAGE_FIELDS):
-            raise SizingError(f"stage {number} in {path} must hold exactly {', '.join(STAGE_FIELDS)}")
-        for name in STAGE_FIELDS:
-            _check_value(path, f"stage {number} {name}", stage[name])
-    _check_value(path, RATIO_FIELD, data[RATIO_FIELD])
-    return data
-
-
-def _check_value(path, name, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise SizingError(f"{name} in {path} is not a positive number: {value!r}")
+            raise SizingError(f"stage {k} must hold exactly {', '.join(STAGE_FIELDS)}")
+        sizing["stages"].append({name: _positive(stage[name], f"stage {k} {name}") for name in STAGE_FIELDS})
+    return sizing
 
 
 def write_sizing(path, sizing):
@@ -77,194 +96,229 @@ def write_sizing(path, sizing):
 
 
 def to_vector(sizing):
+    """Widths, loads and feedbacks, each for stages 1 to 3, then the density."""
     values = [stage[name] for name in STAGE_FIELDS for stage in sizing["stages"]]
-    return np.array(values + [sizing[RATIO_FIELD]], dtype=float)
+    return np.array(values + [sizing[DENSITY_FIELD]])
 
 
 def from_vector(vector):
-    stages = [{name: float(vector[k * STAGES + n]) for k, name in enumerate(STAGE_FIELDS)} for n in range(STAGES)]
-    return {"stages": stages, RATIO_FIELD: float(vector[-1])}
+    stages = [{name: float(vector[i * STAGES + k]) for i, name in enumerate(STAGE_FIELDS)} for k in range(STAGES)]
+    return {"stages": stages, DENSITY_FIELD: float(vector[-1])}
 
 
 def bounds():
-    pairs = [pair for name in STAGE_FIELDS for pair in BOUNDS[name]] + BOUNDS[RATIO_FIELD]
-    return np.array(pairs, dtype=float).T
+    low = [BOUNDS[name][0] for name in STAGE_FIELDS for _ in range(STAGES)] + [BOUNDS[DENSITY_FIELD][0]]
+    high = [BOUNDS[name][1] for name in STAGE_FIELDS for _ in range(STAGES)] + [BOUNDS[DENSITY_FIELD][1]]
+    return np.array(low), np.array(high)
 
 
-# Size the kit's resistors
+# Size the kit's resistors and devices
 
-def rsil_length(ohm, width=2.0):
-    return max(0.5, (ohm - 9 / width) * (width + 0.01) / 7)
-
-
-def rppd_size(ohm, current):
-    width = max(1.0, current * 1e3 / 0.4)
-    return width, max(0.5, (ohm - 70 / width) * (width + 0.006) / 260)
+def rppd_length(ohm, width):
+    return (ohm - 2 * 35 / width) / 260 * (width + 0.006)
 
 
-def rhigh_size(ohm):
-    for width in np.arange(1.0, 40.0, 0.5):
-        length = (ohm - 160 / width) * (width - 0.04) / 1360
-        if length >= 0.6:
-            return width, length
-    return 40.0, max(0.5, (ohm - 4) * 39.96 / 1360)
+def rsil_length(ohm, width):
+    return max(0.5, (ohm - 2 * 4.5 / width) / 7 * (width + 0.01))
 
 
-# Write the decks
+def junctions(width, fingers):
+    finger = width / fingers
+    return (f"as={finger * (2 * 0.34 + (fingers - 2) / 2 * 0.38):.4g}p ad={finger * fingers * 0.38 / 2:.4g}p "
+            f"ps={2 * (finger * (2 + (fingers - 2) / 2) + 2 * 0.34 + (fingers - 2) / 2 * 0.38):.4g}u "
+            f"pd={(finger + 0.38) * fingers:.4g}u")
 
-def header(corner):
-    lines = ["chain search", corners.kit_header(corner).rstrip(), corners.spice_options()]
-    lines += [f".include {CIRCUITS / name}.sp" for name in
-              ("seitia_stage", "seitia_bias", "seitia_spiral", "seitia_offset_loop", "seitia_buffer")]
-    lines += [
-        f".include {ROOT / 'benches/load.sp'}",
-        ".subckt shorted_spiral a b sub l=3n",
-        ".param k={l/3n}",
-        "Vshort a b 0",
-        "Coxa a na {100f*k}", "Rsia na sub {1k/k}", "Csia na sub {2f*k}",
-        "Coxb b nb {100f*k}", "Rsib nb sub {1k/k}", "Csib nb sub {2f*k}",
-        ".ends",
+
+def even_fingers(width, finger):
+    return max(2, 2 * round(width / finger / 2))
+
+
+def stage_line(k, stage):
+    width, load, feedback = stage["width_um"], stage["load_ohm"], stage["feedback_ohm"]
+    load_width = max(1.0, round(width / 25, 1))
+    ports = ("in d1 f1", "d1 d2 f2", "d2 d3 f3")[k]
+    return (f"X{k + 1} {ports} vdd vss seitia_stage w={width:.2f}u ng={even_fingers(width, FINGER_UM)} "
+            f"rlw={load_width:g}u rll={rppd_length(load, load_width):.3f}u rfw=2u "
+            f"rfl={rsil_length(feedback * RSIL_SHARE, 2.0):.3f}u rpw=2u rpl={rppd_length(feedback * (1 - RSIL_SHARE), 2.0):.3f}u")
+
+
+def bleed_width(stage, density):
+    """Width that carries, at the lowest headroom, the current that the load cannot."""
+    current = max(0.0, density * 1e-6 * stage["width_um"] - BLEED_HEADROOM_V / (1.1 * stage["load_ohm"]))
+    return max(2.0, round(current / (BLEED_DENSITY_UA * 1e-6), 1))
+
+
+def reference_ohm(density):
+    return REFERENCE_OHM * (REFERENCE_DENSITY_UA / density) ** DENSITY_EXPONENT
+
+
+def write_circuits(folder, sizing):
+    """A copy of circuits/ with the sizing written into the chain and the bias."""
+    folder = Path(folder)
+    shutil.copytree(CIRCUITS, folder, dirs_exist_ok=True)
+    chain = (folder / "seitia_chain.sp").read_text()
+    density = sizing[DENSITY_FIELD]
+    for k, stage in enumerate(sizing["stages"]):
+        chain, count = re.subn(rf"^X{k + 1} .* seitia_stage .*$", stage_line(k, stage), chain, flags=re.M)
+        if count != 1:
+            raise SizingError(f"seitia_chain.sp has no single stage X{k + 1}")
+    for k in range(2):
+        width = bleed_width(sizing["stages"][k], density)
+        fingers = even_fingers(width, 5.0)
+        line = f"XB{k + 1} d{k + 1} vb{k + 1} vdd vdd sg13_lv_pmos w={width:g}u l=0.13u ng={fingers} {junctions(width, fingers)}"
+        chain, count = re.subn(rf"^XB{k + 1} d{k + 1} vb{k + 1} vdd vdd sg13_lv_pmos [^$\n]*?(?= \$|$)", line, chain, flags=re.M)
+        if count != 1:
+            raise SizingError(f"seitia_chain.sp has no single bleed XB{k + 1}")
+    (folder / "seitia_chain.sp").write_text(chain)
+    bias = (folder / "seitia_bias.sp").read_text()
+    bias, count = re.subn(r"^XRB ns vss vss rppd w=2u l=\S+", f"XRB ns vss vss rppd w=2u l={rppd_length(reference_ohm(density), 2.0):.3f}u", bias, flags=re.M)
+    if count != 1:
+        raise SizingError("seitia_bias.sp has no single XRB")
+    (folder / "seitia_bias.sp").write_text(bias)
+
+
+def set_spirals(folder, inductances):
+    path = Path(folder) / "seitia.sp"
+    text = path.read_text()
+    for k, value in enumerate(inductances, 1):
+        for side in "mr":
+            text, count = re.subn(rf"^(XL{k}{side} \S+ \S+ \S+ seitia_spiral l=)\S+", rf"\g<1>{value * 1e9:.4f}n", text, flags=re.M)
+            if count != 1:
+                raise SizingError(f"seitia.sp has no single XL{k}{side}")
+    path.write_text(text)
+
+
+# Judge one candidate
+
+def derive_spirals(folder, work, mode):
+    """The chain model's derived spirals at tt, with the small spiral where a stage has none."""
+    topology = read_topology(Path(folder))
+    run = chain_deck.simulate_corner(topology, corners.read_corners()["tt"], Path(work), Path(folder))
+    derivations = chain_model.derive_inductances(topology, run, estimates=False)
+    spirals, missing = [], 0
+    for k, derivation in enumerate(derivations):
+        if derivation.final is not None:
+            spirals.append(derivation.final)
+        else:
+            spirals.append(SMALL_SPIRAL_NH * 1e-9)
+            missing += 1 if (mode == "all" or k == 0) else 0
+    return spirals, missing
+
+
+def deck(folder, corner):
+    return "\n".join([
+        "seitia chain search",
+        corners.kit_header(corner),
+        corners.spice_options(),
+        f".include {folder}/seitia.sp",
+        f".include {ROOT}/benches/load.sp",
+        "Iphoto 0 inp dc 0 ac 1", "Cpd inp 0 150f",
+        "Xdut inp outp outn vdd 0 seitia",
+        "Xloadp outp vdd 0 seitia_next_stage", "Xloadn outn vdd 0 seitia_next_stage",
         "Vdd vdd 0 {vdd}",
-    ]
-    return "\n".join(lines) + "\n"
+        ".control", "set num_threads=1", "op",
+        "let supply_ma = -i(vdd) * 1000", 'echo "supply_ma = $&supply_ma"',
+        "ac dec 40 1meg 30g", "let zt_db = db(v(outp) - v(outn))", "wrdata ac.dat zt_db",
+        "noise v(outp, outn) Iphoto dec 20 1meg 5g", "setplot noise1", "wrdata noise.dat onoise_spectrum",
+        ".endc", ".end", ""])
 
 
-def chain(prefix, sizing, first, shorted, supply):
-    ratio = sizing[RATIO_FIELD]
-    nodes = [first] + [f"{prefix}d{i}" for i in (1, 2, 3)]
-    text = ""
-    for i, stage in enumerate(sizing["stages"]):
-        width, load, feedback = stage["width_um"], stage["load_ohm"], stage["feedback_ohm"]
-        fingers = max(2, int(round(width / 2.5 / 2)) * 2)
-        load_w, load_l = rppd_size(load, 0.5 / load)
-        high_w, high_l = rhigh_size(feedback * ratio / (1 + ratio))
-        text += (f"X{prefix}s{i} {nodes[i]} {nodes[i + 1]} {prefix}f{i} {supply} 0 seitia_stage w={width:.2f}u "
-                 f"ng={fingers} rlw={load_w:.2f}u rll={load_l:.2f}u rfw=2u "
-                 f"rfl={rsil_length(feedback / (1 + ratio)):.2f}u rhw={high_w:.2f}u rhl={high_l:.2f}u\n")
-        spiral = "shorted_spiral" if shorted else "seitia_spiral"
-        text += f"X{prefix}l{i} {prefix}f{i} {nodes[i]} 0 {spiral} l={stage['spiral_nh']:.3f}n\n"
-    for node in nodes + [f"{prefix}f{i}" for i in range(3)]:
-        text += f"X{prefix}w{node} {node} 0 cparasitic c=10f\n"
-    return text
+def corner_figures(folder, corner, work):
+    log = opread.run_deck(deck(folder, corner), work)
+    current = opread.read_figures(log, ["supply_ma"])["supply_ma"]
+    freq, (zt_db,) = measure.read_wrdata(Path(work) / "ac.dat", 1)
+    zt = measure.value_at(freq, zt_db, measure.MIDBAND_HZ)
+    noise_freq, (density,) = measure.read_wrdata(Path(work) / "noise.dat", 1)
+    noise_ua = measure.integrate_noise(noise_freq, density, 1e6, 4e9) / 10 ** (zt / 20) * 1e6
+    return {"zt_dbohm": zt, "bw_ghz": measure.bandwidth(freq, zt_db) / 1e9, "peaking_db": measure.peaking(freq, zt_db),
+            "supply_ma": current, "noise_ua": noise_ua}
 
 
-def front_end(k, sizing, shorted):
-    supply = f"vdd{k}"
-    text = f"I{k} 0 inp{k} dc 0 ac 1\nCpd{k} inp{k} 0 150f\nV{supply} {supply} vdd 0\n"
-    text += chain(f"m{k}_", sizing, f"inp{k}", shorted, supply) + chain(f"r{k}_", sizing, f"inr{k}", shorted, supply)
-    text += f"XCd{k} inr{k} 0 cap_cmim w=10u l=10u\nXb{k} vbn{k} {supply} 0 seitia_bias\n"
-    text += (f"Xlp{k} m{k}_d3 r{k}_d3 inp{k} inr{k} op{k} on{k} gbp{k} gbn{k} ota{k} ota{k} sota{k} sota{k} "
-             f"vbn{k} {supply} 0 seitia_offset_loop\n")
-    text += f"Xbf{k} m{k}_d3 r{k}_d3 op{k} on{k} gbp{k} gbn{k} vbn{k} {supply} 0 seitia_buffer\n"
-    text += f"Xlpp{k} op{k} vdd 0 seitia_next_stage\nXlpn{k} on{k} vdd 0 seitia_next_stage\n"
-    return text
+def judged_corners():
+    table = corners.read_corners()
+    extra = [c for c in corners.crossings(table) if c.name not in table]
+    return list(table.values()), extra
 
 
-# Simulate
-
-def simulate(sizings, corner, shorted, folder):
-    count = len(sizings)
-    deck = header(corner) + "".join(front_end(k, s, shorted) for k, s in enumerate(sizings))
-    fd, name = tempfile.mkstemp(suffix=".sp", dir=folder)
-    os.close(fd)
-    data = name + ".dat"
-    vectors = " ".join(f"db(v(op{k})-v(on{k}))" for k in range(count))
-    deck += ".control\nset num_threads=1\nop\n" + "".join(f"print i(vvdd{k})\n" for k in range(count))
-    deck += f"ac dec 25 1e7 3e10\nwrdata {data} {vectors}\n.endc\n.end\n"
-    Path(name).write_text(deck)
-    environment = dict(os.environ, PDK=corner.kit)
-    result = subprocess.run(["ngspice", "-b", name], capture_output=True, text=True, cwd=folder, env=environment)
-    if result.returncode != 0 or not Path(data).exists():
-        raise RuntimeError(f"ngspice failed at {corner.name}: {result.stdout[-1000:]}{result.stderr[-1000:]}")
-    table = np.loadtxt(data)
-    currents = np.full(count, np.nan)
-    for line in result.stdout.splitlines():
-        if line.startswith("i(vvdd"):
-            currents[int(line[6:line.index(")")])] = -float(line.split("=")[1])
-    if np.isnan(currents).any():
-        raise RuntimeError(f"a supply current is missing at {corner.name}")
-    return table[:, 0], table[:, 1::2].T, currents
+def evaluate(job):
+    vector, mode, label = job
+    sizing = from_vector(vector)
+    with tempfile.TemporaryDirectory(prefix=f"chain_search_{label}_") as folder:
+        folder = Path(folder)
+        try:
+            write_circuits(folder / "circuits", sizing)
+            spirals, missing = derive_spirals(folder / "circuits", folder / "derive", mode)
+            set_spirals(folder / "circuits", spirals)
+            configured, extra = judged_corners()
+            figures = {c.name: corner_figures(folder / "circuits", c, folder / c.name) for c in configured + extra}
+        except (opread.SimulationError, measure.MeasureError, SizingError, ValueError) as error:
+            return {"sizing": sizing, "error": str(error)}
+    return {"sizing": sizing, "spirals_nh": [s * 1e9 for s in spirals], "missing": missing, "figures": figures,
+            "configured": [c.name for c in configured]}
 
 
-def figures(freq, db):
-    midband = np.interp(8, np.log10(freq), db)
-    above = freq >= 1e8
-    below = np.nonzero(db[above] <= midband - 3)[0]
-    if below.size == 0 or below[0] == 0:
-        raise RuntimeError("no -3 dB crossing")
-    k, f, d = below[0], freq[above], db[above] - (midband - 3)
-    bandwidth = 10 ** (np.log10(f[k - 1]) + (np.log10(f[k]) - np.log10(f[k - 1])) * d[k - 1] / (d[k - 1] - d[k]))
-    window = (freq >= 1e8) & (freq <= 2e10)
-    return midband, bandwidth / 1e9, max(0.0, db[window].max() - midband)
+def score(result):
+    if "error" in result:
+        return -math.inf
+    figures = result["figures"]
+    configured = [figures[name] for name in result["configured"]]
+    everything = list(figures.values())
+    worst = min(f["zt_dbohm"] for f in configured)
+    bandwidth = min(f["bw_ghz"] for f in everything)
+    peaking = max(f["peaking_db"] for f in everything)
+    noise = max(f["noise_ua"] for f in everything)
+    current = figures["tt"]["supply_ma"]
+    return (worst - 10 * max(0, BANDWIDTH_MIN_GHZ - bandwidth) - 10 * max(0, peaking - PEAKING_MAX_DB)
+            - 10 * max(0, noise - NOISE_MAX_UA) - 3 * max(0, current - CURRENT_MAX_MA) - MISSING_SPIRAL_DB * result["missing"])
 
 
-def evaluate(vectors, corner_set, folder, workers):
-    sizings = [from_vector(vector) for vector in vectors]
-    cases = [(name, False) for name in corner_set] + [("tt", True)]
-    groups = [list(range(i, min(i + PER_DECK, len(sizings)))) for i in range(0, len(sizings), PER_DECK)]
-    jobs = [(name, shorted, group) for name, shorted in cases for group in groups]
-    with ThreadPoolExecutor(workers) as pool:
-        results = list(pool.map(
-            lambda job: simulate([sizings[i] for i in job[2]], corner_set[job[0]], job[1], folder), jobs))
-    scored = [{} for _ in sizings]
-    for (name, shorted, group), (freq, db, currents) in zip(jobs, results):
-        for n, k in enumerate(group):
-            scored[k][(name, shorted)] = figures(freq, db[n]) + (currents[n] * 1e3,)
-    return scored
+def summary(result):
+    if "error" in result:
+        return f"failed: {result['error']}"
+    figures = result["figures"]
+    worst = min(result["configured"], key=lambda name: figures[name]["zt_dbohm"])
+    return (f"{figures[worst]['zt_dbohm']:.2f} dBOhm at {worst}, bandwidth {min(f['bw_ghz'] for f in figures.values()):.2f} GHz, "
+            f"spirals {', '.join(f'{s:.2f}' for s in result['spirals_nh'])} nH, {result['missing']} missing")
 
 
-def cost(result, corner_set, report=False):
-    penalty, gains = 0.0, []
-    for name in corner_set:
-        gain, bandwidth, peaking, current = result[(name, False)]
-        gains.append(gain)
-        penalty += 10 * max(0, BANDWIDTH_MIN_GHZ - bandwidth) + 10 * max(0, peaking - 0.3)
-        if report:
-            print(f"  {name}: {gain:.2f} dBOhm, {bandwidth:.2f} GHz, {peaking:.2f} dB peaking, {current:.2f} mA")
-    ratio = result[("tt", False)][1] / result[("tt", True)][1]
-    penalty += 10 * max(0, 1.55 - ratio) + 5 * max(0, result[("tt", False)][3] - CURRENT_MAX_MA)
-    if report:
-        print(f"  bandwidth ratio {ratio:.2f}, score {penalty - min(gains):.3f}")
-    return penalty - min(gains)
-
+# Search
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Search the chain sizes on the whole front end at every corner.")
-    parser.add_argument("start", type=Path, help="sizing to start from")
+    parser = argparse.ArgumentParser(description="Search the chain sizes with derived spirals.")
+    parser.add_argument("start", type=Path)
     parser.add_argument("generations", type=int)
-    parser.add_argument("out", type=Path, help="best sizing, written after each generation")
-    parser.add_argument("--workers", type=int, default=os.cpu_count(), help="ngspice runs at once")
+    parser.add_argument("out", type=Path)
+    parser.add_argument("--derive", choices=("first", "all"), default="first", help="stages that must have a derived spiral")
+    parser.add_argument("--workers", type=int, default=1)
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--step", type=float, default=0.08, help="starting step, in natural log of each size")
     args = parser.parse_args(argv)
 
-    corner_set = corners.read_corners()
-    if "tt" not in corner_set:
-        raise corners.ConfigError("the search needs a tt corner for its bandwidth ratio and current")
-    best_vector = to_vector(read_sizing(args.start))
-    random = np.random.default_rng(11)
-    low, high = bounds()
-    (ROOT / "build").mkdir(exist_ok=True)
-    with tempfile.TemporaryDirectory(dir=ROOT / "build", prefix="chain_search_") as folder:
-        # ngspice loads the kit's OSDI devices from a .spiceinit beside the deck
-        kit = corners.models_folder(corner_set["tt"].kit).parent / ".spiceinit"
-        (Path(folder) / ".spiceinit").write_text(kit.read_text())
-        print(f"start: {args.start}, corners {', '.join(corner_set)}")
-        best = cost(evaluate([best_vector], corner_set, folder, args.workers)[0], corner_set, report=True)
-        sigma = 0.06
+    low, high = np.log(bounds()[0]), np.log(bounds()[1])
+    mean = np.clip(np.log(to_vector(read_sizing(args.start))), low, high)
+    rng = np.random.default_rng(args.seed)
+    weights = np.log(PARENTS + 0.5) - np.log(np.arange(1, PARENTS + 1))
+    weights /= weights.sum()
+    spread = np.ones(mean.size)
+    step = args.step
+    best = (-math.inf, None)
+    with ProcessPoolExecutor(args.workers) as pool:
         for generation in range(args.generations):
-            steps = np.exp(sigma * random.standard_normal((POPULATION, len(best_vector))))
-            candidates = np.clip(best_vector * steps, low, high)
-            results = evaluate(list(candidates), corner_set, folder, args.workers)
-            scores = [cost(result, corner_set) for result in results]
-            k = int(np.argmin(scores))
-            if scores[k] < best:
-                best, best_vector, sigma = scores[k], candidates[k], min(0.2, sigma * 1.3)
-            else:
-                sigma = max(0.01, sigma * 0.7)
-            print(f"generation {generation}: score {best:.3f}, step {sigma:.3f}", flush=True)
-            write_sizing(args.out, from_vector(best_vector))
-        print("result:")
-        cost(evaluate([best_vector], corner_set, folder, args.workers)[0], corner_set, report=True)
-    return 0
+            draws = rng.standard_normal((POPULATION, mean.size))
+            draws[0] = 0
+            points = np.clip(mean + step * np.sqrt(spread) * draws, low, high)
+            results = list(pool.map(evaluate, [(np.exp(p), args.derive, f"{generation}_{i}") for i, p in enumerate(points)]))
+            scores = np.array([score(r) for r in results])
+            order = np.argsort(-scores)
+            if scores[order[0]] > best[0]:
+                best = (scores[order[0]], results[order[0]])
+                write_sizing(args.out, best[1]["sizing"])
+            print(f"chain search: generation {generation}, best {best[0]:.2f}: {summary(best[1])}", flush=True)
+            chosen = points[order[:PARENTS]]
+            spread = 0.8 * spread + 0.2 * (weights @ ((chosen - mean) / step) ** 2)
+            mean = weights @ chosen
+            step = max(0.02, step * 0.985)
+    return 0 if best[1] is not None and "error" not in best[1] else 1
 
 
 if __name__ == "__main__":

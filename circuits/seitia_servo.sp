@@ -1,0 +1,39 @@
+* seitia stage servo
+.subckt seitia_servo d1m d1r d2m d2r vb1 vb2 vref vbn vdd vss
+
+* Copy vbn into both tails
+XMt1 t1 vbn vss vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about a fortieth of the vbn diode
+XMt2 t2 vbn vss vss sg13_lv_nmos w=0.5u l=16u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half of XMt1, because d2 sits higher than d1 and lifts this loop
+
+* Average each drain pair
+XRa1 d1m s1 vss rhigh w=0.5u l=67.5u $ 200 kOhm, light on a few hundred ohms
+XRb1 d1r s1 vss rhigh w=0.5u l=67.5u $ matches XRa1
+XCs1 s1 vss cap_cmim w=26u l=26u $ 1 pF, 1.6 MHz with the pair
+XRa2 d2m s2 vss rhigh w=0.5u l=67.5u $ matches XRa1
+XRb2 d2r s2 vss rhigh w=0.5u l=67.5u $ matches XRa1
+XCs2 s2 vss cap_cmim w=26u l=26u $ matches XCs1
+
+* Compare each average with vref
+* A drain below vref pulls its bleed gate down, so the bleed adds current until the drain,
+* which is the next stage's gate, sits at the reference density again.
+XMa1 a1 s1 t1 vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ weak inversion
+XMb1 vb1 vref t1 vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XMa1
+XMc1 a1 a1 vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror load
+XMd1 vb1 a1 vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XMc1
+XMa2 a2 s2 t2 vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XMa1
+XMb2 vb2 vref t2 vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XMa1
+XMc2 a2 a2 vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XMc1
+XMd2 vb2 a2 vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XMc1
+
+* Hold the bleed gates to vdd
+* Each cap sets its loop's dominant pole and keeps the bleed's gate-source voltage still under
+* supply ripple.
+XCb1 vb1 vdd cap_cmim w=36u l=36u $ 1.9 pF
+XCb2 vb2 vdd cap_cmim w=36u l=36u $ matches XCb1
+
+* Load the inner nets
+XC1 t1 vss cparasitic c=2f
+XC2 t2 vss cparasitic c=2f
+XC3 a1 vss cparasitic c=2f
+XC4 a2 vss cparasitic c=2f
+.ends seitia_servo

@@ -13,6 +13,7 @@ inversion. A disabled start-up branch leaves the reference to start by itself ex
 
 ## Fix
 
-The fault now moves the drain of the start-up pull-down XS3 from vbp to vbn, which holds vbn at vss in
-the zero-current state. start_ratio falls far below 0.95 at tt, ss_cold and ff_cold. It still reads 1
-at ss_hot and ff_hot, where leakage starts the reference during the ramp.
+The fault moves the drain of the start-up pull-down XS3 from the gates it should pull (vbp in the first
+bias, vpg in the constant-gm cell) to vbn, which holds vbn at vss in the zero-current state. On the
+constant-gm cell, start_ratio falls far below 0.95 at six of the seven corners of the configuration and
+reads 1 at ff_hot, where leakage starts the cell during the ramp.

@@ -12,12 +12,13 @@ sweeps of the chain alone that were not kept.
 rsil has a temperature coefficient of +3100 ppm/K and a process spread of about 14 %, so the
 feedback resistance moves from 0.68 (ff_cold) to 1.42 (ss_hot) times its typical value. The feedback
 zero R/L rises with R while the pole that it cancels falls roughly as 1/R, so the pair separates by
-about R squared, a factor of four across the corners. At ss_hot the cancellation is lost and the
-chain falls back towards its bandwidth with the spirals shorted.
+about R squared, a factor of four across the corners.
 
 ## Fix
 
-Each feedback resistor is an rsil in series with an rhigh of about 1.4 times its value. The rhigh's
--2300 ppm/K cancels the rsil's coefficient, which leaves the process spread of about 20 %. The same
-five-corner search then reached 50.7 dBOhm at the worst corner. Note that this departs from a feedback
-path of rsil alone.
+The first circuit put an rhigh of about 1.4 times the rsil in series, whose -2300 ppm/K cancels the
+rsil's coefficient, but the mix still moved by about 20 % with the process. The feedback resistor is
+now 15 % rsil and 85 % rppd, the family of the loads and of the bias reference. It moves by about
+10 % with the process, like the loads, and by about +600 ppm/K with temperature, which partly offsets
+the fall of gm at the hot corners. Note that the feedback path still carries the rsil that the
+technique asks for.
