@@ -51,7 +51,8 @@ class Corner:
     def describe(self):
         text = f"{self.process}, {self.vdd:g} V, {self.temp:g} C"
         passives = [f"{kind} {getattr(self, kind)}" for kind in ("res", "cap", "hbt") if getattr(self, kind) != "typ"]
-        return ", ".join([text] + passives)
+        params = [f"{key} {value:g}" for key, value in self.params.items()]
+        return ", ".join([text] + passives + params)
 
 
 # Read a configuration and its includes
@@ -235,11 +236,24 @@ def crossings(corners):
 
 # One-factor steps from tt
 
+# Sheet resistance of each resistor family at the kit's slow and fast corners, in ohm per square
+FAMILY_SHEETS = {"rsil": (7.98, 6.02), "rppd": (286.0, 234.0), "rhigh": (1700.0, 1020.0)}
+
+
 def sensitivity_steps(tt):
-    """(factor, corner) pairs, each moving one factor of tt; res and cap move together."""
+    """(factor, corner) pairs, each moving one factor of tt; res and cap move together.
+
+    A single resistor family moves by its own sheet-resistance parameter, which the kit's
+    corner libraries set and a later .param overrides.
+    """
+    families = []
+    for family, (slow, fast) in FAMILY_SHEETS.items():
+        families += [(f"{family} slow", replace(tt, name=f"tt_{family}_wcs", params={f"rsh_{family}": slow})),
+                     (f"{family} fast", replace(tt, name=f"tt_{family}_bcs", params={f"rsh_{family}": fast}))]
     return [
         ("passives slow", vary(tt, "tt_rc_wcs", res="wcs", cap="wcs")),
         ("passives fast", vary(tt, "tt_rc_bcs", res="bcs", cap="bcs")),
+        *families,
         ("supply low", vary(tt, "tt_1v08", vdd=1.08)),
         ("supply high", vary(tt, "tt_1v32", vdd=1.32)),
         ("temperature low", vary(tt, "tt_m40c", temp=-40)),

@@ -30,11 +30,12 @@ def test_committed_sizing_matches_the_chain(tmp_path):
 def test_vector_keeps_the_search_order(tmp_path):
     sizing = chain_search.read_sizing(SIZING)
     vector = chain_search.to_vector(sizing)
-    # widths, loads and feedbacks, each for stages 1 to 3, then the density
+    # widths, loads and feedbacks, each for stages 1 to 3, then the two densities
     assert vector[1] == sizing["stages"][1]["width_um"]
     assert vector[3] == sizing["stages"][0]["load_ohm"]
     assert vector[8] == sizing["stages"][2]["feedback_ohm"]
     assert vector[9] == sizing["density_ua_per_um"]
+    assert vector[10] == sizing["bleed_density_ua_per_um"]
     path = tmp_path / "sizing.json"
     chain_search.write_sizing(path, chain_search.from_vector(vector))
     assert chain_search.read_sizing(path) == sizing
@@ -68,12 +69,29 @@ def test_sizing_rules_on_hand_numbers():
     # 100 um at 20 uA/um is 2 mA, of which a 400 ohm load at 1.1 times its value carries
     # 0.38 V / 440 ohm = 0.864 mA at the lowest headroom, so the bleed takes 1.136 mA at 18 uA/um
     stage = {"width_um": 100.0, "load_ohm": 400.0, "feedback_ohm": 200.0}
-    assert chain_search.bleed_width(stage, 20.0) == pytest.approx(63.1, abs=0.05)
+    assert chain_search.bleed_width(stage, 20.0, 18.0) == pytest.approx(63.1, abs=0.05)
     # At the reference density the constant-gm cell keeps its 950 ohm, and a higher density needs less
     assert chain_search.reference_ohm(19.4) == pytest.approx(950.0)
     assert chain_search.reference_ohm(2 * 19.4) == pytest.approx(950.0 * 2 ** -0.63)
     # A 1 kOhm rppd, 2 um wide, is about 7.4 squares beside its two 17.5 ohm heads
     assert chain_search.rppd_length(1000.0, 2.0) == pytest.approx((1000 - 35) / 260 * 2.006)
+
+
+def test_layout_estimates_on_hand_numbers():
+    # d1 carries stage 1's 100 um drain, its 63.1 um bleed, stage 2's 50 um gate and one net of routing
+    stage = {"width_um": 100.0, "load_ohm": 400.0, "feedback_ohm": 200.0}
+    small = {"width_um": 50.0, "load_ohm": 10000.0, "feedback_ohm": 200.0}
+    sizing = {"stages": [stage, small, small], "density_ua_per_um": 20.0, "bleed_density_ua_per_um": 18.0}
+    nets = chain_search.layout_estimates(sizing)
+    net = chain_search.LAYOUT_NET_FF
+    assert nets["in"] == pytest.approx(chain_search.LAYOUT_GATE_FF * 100 + net)
+    expected = chain_search.LAYOUT_DRAIN_FF * 100 + chain_search.LAYOUT_BLEED_FF * 63.1 + chain_search.LAYOUT_GATE_FF * 50 + net
+    assert nets["d1"] == pytest.approx(expected, abs=0.01)
+    assert nets["d3"] == pytest.approx(chain_search.LAYOUT_DRAIN_FF * 50 + net)
+    # Stage 2's extra gate-drain capacitance lands between d1 and d2, in proportion to its width
+    split = {(a, b): value for a, b, value in chain_search.split_estimates(sizing)}
+    assert split[("d1", "d2")] == pytest.approx(chain_search.SPLIT_NMOS_GD_FF * 50)
+    assert split[("in", "vss")] == pytest.approx(chain_search.SPLIT_NMOS_GS_FF * 100)
 
 
 def result(values, missing=0):

@@ -160,5 +160,6 @@ def test_sensitivity_steps_move_one_factor():
     tt = corners.read_corners()["tt"]
     for factor, corner in corners.sensitivity_steps(tt):
         moved = [key for key in corners.VARIED if getattr(corner, key) != getattr(tt, key)]
+        moved += sorted(corner.params)
         print(f"{factor}: {corner.name} moves {', '.join(moved)}")
-        assert moved in (["process"], ["vdd"], ["temp"], ["res", "cap"])
+        assert moved in (["process"], ["vdd"], ["temp"], ["res", "cap"], ["rsh_rsil"], ["rsh_rppd"], ["rsh_rhigh"])

@@ -1,11 +1,13 @@
 """Chain sizing search with derived spirals
 
-    python3 tools/chain_search.py START.json GENERATIONS OUT.json [--derive first|all] [--workers N] [--seed S]
+    python3 tools/chain_search.py START.json GENERATIONS OUT.json [--derive first|all] [--layout] [--workers N] [--seed S]
 
 A sizing file names, for each of the three stages, the device width, load and feedback resistances,
-and the density that the bias holds the stage devices at. Each candidate is written into a copy of
-circuits/, its spirals are derived by the chain model at tt, and the whole front end is simulated at
-every corner of signoff/seitia.toml and at the crossing ff_cold_wcs. The score is the least
+the density that the bias holds the stage devices at, and the density of the bleeds at the lowest
+headroom. Each candidate is written into a copy of circuits/, with --layout the drawn core's
+estimated wiring is added to each signal net, its spirals are derived by the chain model at tt, and
+the whole front end is simulated at every corner of signoff/seitia.toml and at the crossing
+ff_cold_wcs. The score is the least
 transimpedance over the configuration's corners, with penalties for bandwidth, peaking, noise,
 supply current at tt and a stage left without a derived spiral.
 """
@@ -32,12 +34,27 @@ CIRCUITS = ROOT / "circuits"
 STAGES = 3
 STAGE_FIELDS = ("width_um", "load_ohm", "feedback_ohm")
 DENSITY_FIELD = "density_ua_per_um"
+BLEED_FIELD = "bleed_density_ua_per_um"
+GLOBAL_FIELDS = (DENSITY_FIELD, BLEED_FIELD)
 BOUNDS = {
     "width_um": (10.0, 300.0),
     "load_ohm": (100.0, 3000.0),
     "feedback_ohm": (60.0, 5000.0),
     DENSITY_FIELD: (8.0, 40.0),
+    BLEED_FIELD: (10.0, 45.0),
 }
+
+# Wiring of the drawn core, fitted on its extraction: fF per um of drain and gate width, and per net
+LAYOUT_DRAIN_FF = 0.04
+LAYOUT_BLEED_FF = 0.028
+LAYOUT_GATE_FF = 0.074
+LAYOUT_NET_FF = 2.1
+
+# Extraction writes each finger as a transistor of its own, which the kit's model gives more gate
+# fringe than one many-finger device: fF per um of width, gate to drain and gate to source
+SPLIT_NMOS_GD_FF = 0.205
+SPLIT_NMOS_GS_FF = 0.19
+SPLIT_PMOS_GD_FF = 0.095
 
 # Judged figures
 BANDWIDTH_MIN_GHZ = 4.3
@@ -49,7 +66,6 @@ MISSING_SPIRAL_DB = 20.0
 # Sizing rules
 RSIL_SHARE = 0.15
 FINGER_UM = 2.5
-BLEED_DENSITY_UA = 18.0
 BLEED_HEADROOM_V = 0.38
 SMALL_SPIRAL_NH = 0.3
 REFERENCE_OHM = 950.0
@@ -78,12 +94,12 @@ def read_sizing(path):
         data = json.loads(Path(path).read_text())
     except (OSError, json.JSONDecodeError) as error:
         raise SizingError(f"cannot read {path}: {error}") from error
-    if not isinstance(data, dict) or set(data) != {"stages", DENSITY_FIELD}:
-        raise SizingError(f"{path} must hold exactly stages and {DENSITY_FIELD}")
+    if not isinstance(data, dict) or set(data) != {"stages", *GLOBAL_FIELDS}:
+        raise SizingError(f"{path} must hold exactly stages, {' and '.join(GLOBAL_FIELDS)}")
     stages = data["stages"]
     if not isinstance(stages, list) or len(stages) != STAGES:
         raise SizingError(f"{path} must hold {STAGES} stages")
-    sizing = {"stages": [], DENSITY_FIELD: _positive(data[DENSITY_FIELD], DENSITY_FIELD)}
+    sizing = {"stages": [], **{name: _positive(data[name], name) for name in GLOBAL_FIELDS}}
     for k, stage in enumerate(stages, 1):
         if not isinstance(stage, dict) or set(stage) != set(STAGE_FIELDS):
             raise SizingError(f"stage {k} must hold exactly {', '.join(STAGE_FIELDS)}")
@@ -96,20 +112,20 @@ def write_sizing(path, sizing):
 
 
 def to_vector(sizing):
-    """Widths, loads and feedbacks, each for stages 1 to 3, then the density."""
+    """Widths, loads and feedbacks, each for stages 1 to 3, then the two densities."""
     values = [stage[name] for name in STAGE_FIELDS for stage in sizing["stages"]]
-    return np.array(values + [sizing[DENSITY_FIELD]])
+    return np.array(values + [sizing[name] for name in GLOBAL_FIELDS])
 
 
 def from_vector(vector):
     stages = [{name: float(vector[i * STAGES + k]) for i, name in enumerate(STAGE_FIELDS)} for k in range(STAGES)]
-    return {"stages": stages, DENSITY_FIELD: float(vector[-1])}
+    count = len(STAGE_FIELDS) * STAGES
+    return {"stages": stages, **{name: float(vector[count + i]) for i, name in enumerate(GLOBAL_FIELDS)}}
 
 
 def bounds():
-    low = [BOUNDS[name][0] for name in STAGE_FIELDS for _ in range(STAGES)] + [BOUNDS[DENSITY_FIELD][0]]
-    high = [BOUNDS[name][1] for name in STAGE_FIELDS for _ in range(STAGES)] + [BOUNDS[DENSITY_FIELD][1]]
-    return np.array(low), np.array(high)
+    names = [name for name in STAGE_FIELDS for _ in range(STAGES)] + list(GLOBAL_FIELDS)
+    return np.array([BOUNDS[name][0] for name in names]), np.array([BOUNDS[name][1] for name in names])
 
 
 # Size the kit's resistors and devices
@@ -142,10 +158,55 @@ def stage_line(k, stage):
             f"rfl={rsil_length(feedback * RSIL_SHARE, 2.0):.3f}u rpw=2u rpl={rppd_length(feedback * (1 - RSIL_SHARE), 2.0):.3f}u")
 
 
-def bleed_width(stage, density):
+def bleed_width(stage, density, bleed_density):
     """Width that carries, at the lowest headroom, the current that the load cannot."""
     current = max(0.0, density * 1e-6 * stage["width_um"] - BLEED_HEADROOM_V / (1.1 * stage["load_ohm"]))
-    return max(2.0, round(current / (BLEED_DENSITY_UA * 1e-6), 1))
+    return max(2.0, round(current / (bleed_density * 1e-6), 1))
+
+
+def layout_estimates(sizing):
+    """Wiring that the drawn core adds on each signal net, in fF, for the search alone."""
+    widths = [stage["width_um"] for stage in sizing["stages"]]
+    bleeds = [bleed_width(stage, sizing[DENSITY_FIELD], sizing[BLEED_FIELD]) for stage in sizing["stages"][:2]] + [0.0]
+    nets = {"in": LAYOUT_GATE_FF * widths[0] + LAYOUT_NET_FF}
+    for k in range(STAGES):
+        gate = LAYOUT_GATE_FF * widths[k + 1] if k + 1 < STAGES else 0.0
+        nets[f"d{k + 1}"] = LAYOUT_DRAIN_FF * widths[k] + LAYOUT_BLEED_FF * bleeds[k] + gate + LAYOUT_NET_FF
+    return nets
+
+
+def split_estimates(sizing):
+    """(gate, drain, fF) of the extra gate capacitance that the extracted fingers carry."""
+    widths = [stage["width_um"] for stage in sizing["stages"]]
+    bleeds = [bleed_width(stage, sizing[DENSITY_FIELD], sizing[BLEED_FIELD]) for stage in sizing["stages"][:2]]
+    gates, drains = ("in", "d1", "d2"), ("d1", "d2", "d3")
+    extra = []
+    for k in range(STAGES):
+        extra += [(gates[k], drains[k], SPLIT_NMOS_GD_FF * widths[k]), (gates[k], "vss", SPLIT_NMOS_GS_FF * widths[k])]
+    extra += [(drains[k], "vss", SPLIT_PMOS_GD_FF * bleeds[k]) for k in range(2)]
+    return extra
+
+
+def add_layout_estimates(folder, sizing):
+    path = Path(folder) / "seitia.sp"
+    text = path.read_text()
+    lines = []
+
+    def node(net, side):
+        if net == "vss":
+            return "vss"
+        return {"in": "inp" if side == "m" else "inr"}.get(net, f"{net}{side}")
+
+    for net, value in layout_estimates(sizing).items():
+        for side in "mr":
+            lines.append(f"XE{net}{side} {node(net, side)} vss cparasitic c={value:.2f}f")
+    for k, (a, b, value) in enumerate(split_estimates(sizing)):
+        for side in "mr":
+            lines.append(f"XS{k}{side} {node(a, side)} {node(b, side)} cparasitic c={value:.2f}f")
+    text, count = re.subn(r"^\.ends seitia_open", "\n".join(lines) + "\n.ends seitia_open", text, flags=re.M)
+    if count != 1:
+        raise SizingError("seitia.sp has no single seitia_open")
+    path.write_text(text)
 
 
 def reference_ohm(density):
@@ -163,7 +224,7 @@ def write_circuits(folder, sizing):
         if count != 1:
             raise SizingError(f"seitia_chain.sp has no single stage X{k + 1}")
     for k in range(2):
-        width = bleed_width(sizing["stages"][k], density)
+        width = bleed_width(sizing["stages"][k], density, sizing[BLEED_FIELD])
         fingers = even_fingers(width, 5.0)
         line = f"XB{k + 1} d{k + 1} vb{k + 1} vdd vdd sg13_lv_pmos w={width:g}u l=0.13u ng={fingers} {junctions(width, fingers)}"
         chain, count = re.subn(rf"^XB{k + 1} d{k + 1} vb{k + 1} vdd vdd sg13_lv_pmos [^$\n]*?(?= \$|$)", line, chain, flags=re.M)
@@ -234,22 +295,26 @@ def corner_figures(folder, corner, work):
             "supply_ma": current, "noise_ua": noise_ua}
 
 
-def judged_corners():
+def judged_corners(locked=False):
+    """Corners whose transimpedance is judged, and the others that are simulated beside them."""
     table = corners.read_corners()
-    extra = [c for c in corners.crossings(table) if c.name not in table]
-    return list(table.values()), extra
+    judged = corners.read_corners(ROOT / "signoff" / "seitia.limits.toml") if locked else table
+    extra = [c for c in table.values() if c.name not in judged] + [c for c in corners.crossings(table) if c.name not in table]
+    return [table[name] for name in judged], extra
 
 
 def evaluate(job):
-    vector, mode, label = job
+    vector, mode, layout, locked, label = job
     sizing = from_vector(vector)
     with tempfile.TemporaryDirectory(prefix=f"chain_search_{label}_") as folder:
         folder = Path(folder)
         try:
             write_circuits(folder / "circuits", sizing)
+            if layout:
+                add_layout_estimates(folder / "circuits", sizing)
             spirals, missing = derive_spirals(folder / "circuits", folder / "derive", mode)
             set_spirals(folder / "circuits", spirals)
-            configured, extra = judged_corners()
+            configured, extra = judged_corners(locked)
             figures = {c.name: corner_figures(folder / "circuits", c, folder / c.name) for c in configured + extra}
         except (opread.SimulationError, measure.MeasureError, SizingError, ValueError) as error:
             return {"sizing": sizing, "error": str(error)}
@@ -292,6 +357,8 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=1)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--step", type=float, default=0.08, help="starting step, in natural log of each size")
+    parser.add_argument("--layout", action="store_true", help="add the drawn core's estimated wiring to each net")
+    parser.add_argument("--locked", action="store_true", help="judge the transimpedance at the locked corners alone")
     args = parser.parse_args(argv)
 
     low, high = np.log(bounds()[0]), np.log(bounds()[1])
@@ -307,7 +374,7 @@ def main(argv=None):
             draws = rng.standard_normal((POPULATION, mean.size))
             draws[0] = 0
             points = np.clip(mean + step * np.sqrt(spread) * draws, low, high)
-            results = list(pool.map(evaluate, [(np.exp(p), args.derive, f"{generation}_{i}") for i, p in enumerate(points)]))
+            results = list(pool.map(evaluate, [(np.exp(p), args.derive, args.layout, args.locked, f"{generation}_{i}") for i, p in enumerate(points)]))
             scores = np.array([score(r) for r in results])
             order = np.argsort(-scores)
             if scores[order[0]] > best[0]:
