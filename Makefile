@@ -3,8 +3,10 @@
 PYTHON ?= python3
 CONFIG := signoff/seitia.toml
 RUNS := build/signoff
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps pulse test inductors sensitivity crossings signoff clean
+.PHONY: all deps pulse test inductors sensitivity crossings layout layout-png coupling wiring-fit signoff clean
 
 all: pulse
 
@@ -35,7 +37,24 @@ sensitivity: deps
 crossings: deps
 	$(PYTHON) -m seitia.crossings --report doc/crossings.md
 
-signoff: deps
+# Draw the core with the kit's PCells into build/gds
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/seitia_core.py
+
+# Render the drawn core for the README
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/render.py build/gds/seitia_core.gds doc/plots/seitia_core_layout.png
+
+# Extract the core and print each signal net's wiring, split into its partners
+coupling: layout
+	signoff extract -j 1 signoff/seitia_core.toml seitia_core
+	$(PYTHON) -m seitia.coupling build/extracted/seitia_core.spice --pair d3m inp
+
+# Draw and extract width variants of the core and fit the wiring per um of device width
+wiring-fit: deps
+	$(PYTHON) tools/wiring_fit.py --report build/wiring_fit/report.txt
+
+signoff: deps layout
 	signoff run $(CONFIG)
 
 clean:

@@ -31,13 +31,4 @@ XS3 vpg sense vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.6
 * Decouple the outputs
 XC1 vbn vss cap_cmim w=36u l=36u $ 1.9 pF
 XC2 vref vss cap_cmim w=20u l=20u $ 0.6 pF
-
-* Load the inner nets
-XC3 n2 vss cparasitic c=2f
-XC4 ns vss cparasitic c=2f
-XC5 vpg vss cparasitic c=2f
-XC9 vpgo vss cparasitic c=2f
-XC6 otail vss cparasitic c=2f
-XC7 da vss cparasitic c=2f
-XC8 sense vss cparasitic c=2f
 .ends seitia_bias

@@ -14,8 +14,4 @@ XM1 out in vss vss sg13_lv_nmos w={w} l=0.13u ng={ng}
 XRL vdd out vss rppd w={rlw} l={rll}
 XRF out fh vss rsil w={rfw} l={rfl}
 XRP fh fb vss rppd w={rpw} l={rpl}
-
-* wire loads
-XC1 out vss cparasitic c=2f
-XC2 fb vss cparasitic c=2f
 .ends seitia_stage
