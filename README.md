@@ -71,8 +71,11 @@ testbench at the three crossings that the locked corners leave out and writes ev
 against its row's limit, to doc/crossings.md. Both generate build/seitia_corners.toml, which includes
 signoff/seitia.toml and adds their corners, run `signoff sim` on it one corner at a time, and take
 about ten seconds each. Every script takes its corners from signoff/seitia.toml through
-seitia/corners.py, which also writes the kit header of a plain deck. CI (.ci/run) runs `make test` and
-`signoff run` on every configuration in signoff/, prints signoff/pending and fails on SIGNOFF FAIL.
+seitia/corners.py, which also writes the kit header of a plain deck. `make layout` draws the core
+into build/gds/seitia_core.gds, `make layout-png` renders it, `make coupling` extracts it and prints
+each signal net's wiring, and `make wiring-fit` fits that wiring per um of device width (section
+Layout). CI (.ci/run) runs `make test` and `make layout`, then `signoff run` on every configuration in
+signoff/, prints signoff/pending and fails on SIGNOFF FAIL.
 Every package that the project imports (numpy, scipy, matplotlib, pytest) is served by PyPI.
 
 ## Blocks
@@ -166,6 +169,110 @@ the span in which the output stays within 5 % of its peak, which on a settled 1 
 The plots in doc/plots are written by `python3 -m seitia.plots` from signoff run folders (`make pulse`
 writes pulse_tt.png).
 
+## Layout
+
+The core (both chains and the bias) is drawn by layout/seitia_core.py, a klayout.db script that
+places the kit's SG13_dev PCells and wires them with plain shapes and vias. `make layout` writes
+build/gds/seitia_core.gds, which is never committed, and `make layout-png` renders the picture below
+with the klayout module of $PYTHON_EXE.
+
+![Layout of seitia_core](doc/plots/seitia_core_layout.png)
+
+The vdd rail runs along the axis, with the tap row and its vss strap beside it. The main chain lies
+below the axis and the replica, the same cell mirrored, above it. Each chain runs from stage 1 at the
+left to stage 3, and each stage column holds its gain device (two dummy fingers at each end), its
+rppd load and its bleed in an n-well of its own. The sources face the tap row. Every device has its
+gate edge on one line, so each drain, its load, its bleed and the next stage's gate meet on one short
+Metal2 link just inside that line, with the gate straps just outside it. The feedback strings hang
+outward from the loads in rsil and rppd segments of at most 12 um, and the pins leave the outer edge
+on Metal5 at its minimum width of 0.2 um, through the gaps between string segments. Metal5 vss lines
+run on both sides of inp and f1m, and of inr and f1r, 1.5 um from centre to centre, and no other net
+is shielded. The bias sits at the end of the axis, and the replica's 10 um by 10 um dummy cap lies
+left of its stage 1.
+
+Each transistor of the chain keeps its drain contacts within 0.7 um of the gate edge and its source
+contacts beyond 1.3 um, so drain and source Metal1 face each other only across the empty band and
+not along the whole finger. The source current then crosses up to 1.5 um of silicided diffusion,
+whose resistance the capacitance-only extraction does not carry.
+
+| Port | Layer | Place |
+|---|---|---|
+| inp, d1m, d2m and inr, d1r, d2r | Metal5 | outer edge, left of stages 1 to 3 |
+| f1m to f3m and f1r to f3r | Metal5 | outer edge, at the end of each feedback string |
+| d3m, d3r | Metal5 | outer edge, right of stage 3's load |
+| vb1, vb2 | Metal3 | on the axis, right of each bleed |
+| vbn, vref, vpgo, vpg | Metal2 | bias tracks below the axis |
+| vdd | Metal2 | rail on the axis |
+| vss | Metal2 | strap over the tap row |
+
+Every position is computed from the size table at the top of the script (STAGES, BIAS_MOS, BIAS_RB,
+BIAS_CAPS and DUMMY_CAP). After a size change in circuits/, you edit that table the same way and run
+`make layout`. The script stops with the name of every size that differs from circuits/, and `make
+test` checks STAGES against seitia_chain.sp as well. The core's netlists hold no cparasitic wire
+loads, because signoff's LVS refuses ideal elements in a drawn cell's schematic. The loads on the nets
+from the core's pins stay in seitia_open.
+
+signoff/seitia_core.toml judges the core alone at tt, ss_cold and ff_hot. Its one row, from
+benches/core.sp, is the main chain's transimpedance from inp to d3m at 100 MHz with the whole front
+end around the core. Its planted fault (tests/faults/core_link_via.patch) stops the Metal2 drop from
+each drain link 0.6 um short of the next gate, which LVS must catch. `signoff run -j 1
+signoff/seitia_core.toml` on commit c37d843 gave:
+
+| Check | Result |
+|---|---|
+| DRC (kit deck, density and antennas not run) | no violation |
+| LVS | match, shorted dummies dropped |
+| Extraction | capacitance only |
+| Main chain transimpedance, at least 57 dBOhm | 59.64 dBOhm worst, at ff_hot (60.11 at tt) |
+| Planted fault link_via | caught by LVS |
+| Area | 14,967 um2 (262.6 um by 57.0 um) |
+
+`make coupling` on the same commit gave the wiring of each signal net of the main chain, split by the
+net at its other end. Inner means the joints and bodies of the feedback strings and loads. The replica
+is the same but for inr, which carries 17.14 fF with the strap to its dummy cap, and d3m does not
+couple to inp at all.
+
+| Net | Total (fF) | vss | vdd | Other nets (fF) |
+|---|---|---|---|---|
+| inp | 13.88 | 11.94 | 0 | d1m 1.95 |
+| d1m | 20.65 | 13.02 | 2.38 | inp 1.95, vb1 1.44, d2m 1.17, inner 0.69 |
+| d2m | 11.40 | 7.06 | 1.17 | d1m 1.17, vb2 0.80, inner 0.53, d3m 0.49, f2m 0.16 |
+| d3m | 3.49 | 2.55 | 0.04 | d2m 0.49, inner 0.39 |
+| f1m | 1.63 | 1.48 | 0 | inner 0.14 |
+| f2m | 1.03 | 0.70 | 0 | inner 0.17, d2m 0.16 |
+| f3m | 0.92 | 0.77 | 0 | inner 0.15 |
+
+`make wiring-fit` (tools/wiring_fit.py, same commit) draws and extracts the core five times, with the
+gain devices or the bleeds scaled by 0.75 and 1.25 in whole fingers, and fits the total of inp, d1m,
+d2m and d3m as a sum over the widths on each net. Its 20 rows leave at most 0.55 fF unexplained. The
+gate term comes mostly from the poly end caps and the gate strap, which the split contacts leave as
+they were.
+
+| Term | This layout | First drawing of the core |
+|---|---|---|
+| Gain device drain | 0.040 fF/um | 0.18 fF/um |
+| Bleed drain | 0.028 fF/um | 0.15 fF/um |
+| Next stage's gate | 0.074 fF/um | 0.08 fF/um |
+| Routing | 2.1 fF a net | 3 fF a net |
+
+signoff/seitia.toml simulates the extracted core in every row. The ac bench gave these figures on
+commit c37d843 (`signoff sim signoff/seitia.toml ac --corner CORNER`, with `--schematic` for the
+schematic columns):
+
+| Corner | Transimpedance, extracted (dBOhm) | Bandwidth, extracted (GHz) | Transimpedance, schematic (dBOhm) | Bandwidth, schematic (GHz) |
+|---|---|---|---|---|
+| tt | 58.46 | 4.45 | 58.13 | 5.42 |
+| ss_hot | 56.67 | 2.27 | 56.31 | 4.16 |
+
+At ss_hot the response stays between 2.2 dB and 2.9 dB down from 2 GHz to 4 GHz on the schematic,
+so a small loss moves the -3 dB point a long way. At ss_hot most of the loss does not come from the
+wiring. With every extracted capacitor deleted from the core in a copy of the signoff deck, run by
+hand in ngspice, the bandwidth is 4.89 GHz at tt and 2.72 GHz at ss_hot. Magic writes each finger as
+a transistor of its own, and the kit's model divides the outer fringe capacitance by ng. In a hand
+ngspice run at tt (drain at 0.6 V, gate at 0.55 V), stage 1 as 64 single fingers with pre_layout=0,
+as extracted, has 77 fF of gate-drain capacitance, against 65 fF as the schematic's one instance of
+64 fingers. The extracted core misses the 4 GHz bandwidth at ss_hot.
+
 ## Testbenches
 
 Each testbench is a plain ngspice deck in benches/ that signoff runs at every corner of the
@@ -184,16 +291,17 @@ from the files that the deck writes into its run folder.
 | startup | start_ratio, a supply ramp from 0 V against a copy kicked into conduction | all |
 | offset | offset_mv with d3_diff_mv, sink_ua and ota_rail_flag | tt, 20 mismatch samples |
 | linearity | peak_error_db at 100 uA | tt |
+| core (signoff/seitia_core.toml) | zt_main_dbohm, inp to d3m at 100 MHz | tt, ss_cold, ff_hot |
 
 The photodiode is a current source with 150 fF at inp. Pulses are 1 ns wide with 100 ps edges.
-Schematics carry junction areas and the kit's cparasitic wire loads.
+Schematics carry junction areas and the kit's cparasitic wire loads, except inside the drawn core,
+whose wiring comes from its extraction.
 
 ## Open items
 
 signoff/pending lists every row that is missed and every part not built yet, each with its reason.
 In short: the transimpedance and the input noise miss their limits at the hot corners
-(doc/notes/chain-gain-bandwidth.md), the core's layout, the Verilog-A model and their planted faults
-are not built, stages 2 and 3 have spirals that the cancellation condition cannot give, and the
+(doc/notes/chain-gain-bandwidth.md), the Verilog-A model and its planted fault are not built, stages 2 and 3 have spirals that the cancellation condition cannot give, and the
 transimpedance misses at two of the three crossings outside the locked corners (doc/crossings.md),
 which are not mended yet. doc/design_review.rst keeps the design review
 table and doc/notes/ a note on each design failure met.
