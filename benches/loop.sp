@@ -3,15 +3,18 @@
 .include load.sp
 
 * Set the photocurrents
-* 20 uA of ambient light plus four sigma of the chain offset referred to inp (sigma 54 uA at tt).
+* 20 uA of ambient light plus four sigma of the chain offset referred to inp (sigma 19.9 uA at tt,
+* 20 samples of the offset testbench).
 .param ambient = 20u
-.param ceiling = 236u
+.param ceiling = 100u
 
 Vdd vdd 0 {vdd}
 
 * Break each loop at its OTA output
-* The inductor closes the loop at DC, so each copy sits at its own operating point. Above a few
-* hertz it is open, and the test source drives the gate through the large capacitor. The gate
+* The inductor closes the loop at DC, so each copy sits at its own operating point. At 1e12 H it
+* is open from 1 Hz up even beside the OTA outputs, whose own impedance reaches gigaohms; at 1e9 H
+* the break closed again below a few hundred hertz and the unwrapped phase slipped by turns. The
+* test source drives the gate through the large capacitor. The gate
 * draws no current, so the OTA output keeps its own load.
 
 * Open the offset loop in the dark
@@ -20,7 +23,7 @@ Cpd1 inp1 0 150f
 X1 inp1 outp1 outn1 ota1 sgate1 sota1 sota1 b11 b21 b11 b21 p1 p1 vdd 0 seitia_open
 Xload1p outp1 vdd 0 seitia_next_stage
 Xload1n outn1 vdd 0 seitia_next_stage
-Lbreak1 ota1 sgate1 1e9
+Lbreak1 ota1 sgate1 1e12
 Cbreak1 sgate1 drive1 1
 Vtest1 drive1 0 0 ac 1
 
@@ -30,7 +33,7 @@ Cpd2 inp2 0 150f
 X2 inp2 outp2 outn2 ota2 sgate2 sota2 sota2 b12 b22 b12 b22 p2 p2 vdd 0 seitia_open
 Xload2p outp2 vdd 0 seitia_next_stage
 Xload2n outn2 vdd 0 seitia_next_stage
-Lbreak2 ota2 sgate2 1e9
+Lbreak2 ota2 sgate2 1e12
 Cbreak2 sgate2 drive2 1
 Vtest2 drive2 0 0 ac 1
 
@@ -40,7 +43,7 @@ Cpd3 inp3 0 150f
 X3 inp3 outp3 outn3 ota3 sgate3 sota3 sota3 b13 b23 b13 b23 p3 p3 vdd 0 seitia_open
 Xload3p outp3 vdd 0 seitia_next_stage
 Xload3n outn3 vdd 0 seitia_next_stage
-Lbreak3 ota3 sgate3 1e9
+Lbreak3 ota3 sgate3 1e12
 Cbreak3 sgate3 drive3 1
 Vtest3 drive3 0 0 ac 1
 
@@ -50,7 +53,7 @@ Cpd4 inp4 0 150f
 X4 inp4 outp4 outn4 ota4 ota4 sota4 sgate4 b14 b24 b14 b24 p4 p4 vdd 0 seitia_open
 Xload4p outp4 vdd 0 seitia_next_stage
 Xload4n outn4 vdd 0 seitia_next_stage
-Lbreak4 sota4 sgate4 1e9
+Lbreak4 sota4 sgate4 1e12
 Cbreak4 sgate4 drive4 1
 Vtest4 drive4 0 0 ac 1
 
@@ -60,7 +63,7 @@ Cpd5 inp5 0 150f
 X5 inp5 outp5 outn5 ota5 ota5 sota5 sota5 bo15 b25 b15 b25 p5 p5 vdd 0 seitia_open
 Xload5p outp5 vdd 0 seitia_next_stage
 Xload5n outn5 vdd 0 seitia_next_stage
-Lbreak5 bo15 b15 1e9
+Lbreak5 bo15 b15 1e12
 Cbreak5 b15 drive5 1
 Vtest5 drive5 0 0 ac 1
 
@@ -70,7 +73,7 @@ Cpd6 inp6 0 150f
 X6 inp6 outp6 outn6 ota6 ota6 sota6 sota6 b16 bo26 b16 b26 p6 p6 vdd 0 seitia_open
 Xload6p outp6 vdd 0 seitia_next_stage
 Xload6n outn6 vdd 0 seitia_next_stage
-Lbreak6 bo26 b26 1e9
+Lbreak6 bo26 b26 1e12
 Cbreak6 b26 drive6 1
 Vtest6 drive6 0 0 ac 1
 
@@ -80,7 +83,7 @@ Cpd7 inp7 0 150f
 X7 inp7 outp7 outn7 ota7 ota7 sota7 sota7 b17 b27 b17 b27 po7 p7 vdd 0 seitia_open
 Xload7p outp7 vdd 0 seitia_next_stage
 Xload7n outn7 vdd 0 seitia_next_stage
-Lbreak7 po7 p7 1e9
+Lbreak7 po7 p7 1e12
 Cbreak7 p7 drive7 1
 Vtest7 drive7 0 0 ac 1
 

@@ -3,7 +3,7 @@
 
 * Copy vbn into both tails
 XMt1 t1 vbn vss vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about a fortieth of the vbn diode
-XMt2 t2 vbn vss vss sg13_lv_nmos w=0.5u l=16u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half of XMt1, because d2 sits higher than d1 and lifts this loop
+XMt2 t2 vbn vss vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matches XMt1
 
 * Average each drain pair
 * Each average is taken four fifths of the way down to vss, and so is vref, so the OTA's tail

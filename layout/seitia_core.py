@@ -10,9 +10,9 @@ import klayout.db as db
 # Every size is in um and copies circuits/seitia_chain.sp (stages X1 to X3, bleeds XB1 and XB2) and
 # seitia_bias.sp. Stage 3 has no bleed.
 STAGES = [
-    dict(w=159.69, ng=64, rlw=6.4, rll=7.908, rfw=2, rfl=7.216, rpw=2, rpl=1.025, bw=188.8, bng=38),
-    dict(w=95.27, ng=38, rlw=3.8, rll=4.406, rfw=2, rfl=30.974, rpw=2, rpl=4.643, bw=87.1, bng=18),
-    dict(w=38.69, ng=16, rlw=1.5, rll=1.652, rfw=2, rfl=132.780, rpw=2, rpl=20.144),
+    dict(w=193.32, ng=78, rlw=7.7, rll=10.051, rfw=2, rfl=5.27, rpw=2, rpl=0.729, bw=137.5, bng=28),
+    dict(w=120.29, ng=48, rlw=4.8, rll=4.129, rfw=2, rfl=34.328, rpw=2, rpl=5.153, bw=53, bng=10),
+    dict(w=46.79, ng=18, rlw=1.9, rll=2.497, rfw=2, rfl=103.099, rpw=2, rpl=15.625),
 ]
 STAGE_L = 0.13
 BIAS_MOS = {  # kind, w, l, fingers, drain, gate, source
@@ -31,8 +31,8 @@ BIAS_MOS = {  # kind, w, l, fingers, drain, gate, source
     "XM5": ("pmos", 4.3, 1, 1, "vbn", "vpg", "vdd"),
     "XS1": ("pmos", 0.3, 10, 1, "sense", "vss", "vdd"),
 }
-BIAS_RB = (2, 5.573)  # rppd from ns to vss
-BIAS_CAPS = {"XC1": (36, 36, "vbn", "vss"), "XC2": (20, 20, "vref", "vss"), "XCc": (15, 15, "vpgo", "vdd")}
+BIAS_RB = (2, 6.256)  # rppd from ns to vss
+BIAS_CAPS = {"XC1": (36, 36, "vbn", "vss"), "XC2": (20, 20, "vref", "vss"), "XCc": (20, 20, "vpgo", "vdd")}
 DUMMY_CAP = (10, 10)  # at inr
 
 DUMMIES = 2  # dummy fingers at each end of a gain device

@@ -115,3 +115,20 @@ def test_score_counts_a_missing_spiral_and_a_narrow_band():
 
 def test_failed_candidate_scores_nothing():
     assert chain_search.score({"sizing": {}, "error": "ngspice failed"}) == -math.inf
+
+
+def test_floor_trades_bandwidth_for_transimpedance():
+    # With a floor, a wider band scores higher as long as the transimpedance holds it
+    saved = (chain_search.BANDWIDTH_MIN_GHZ, chain_search.BANDWIDTH_WEIGHT_DB, chain_search.TRANSIMPEDANCE_FLOOR_DB)
+    chain_search.set_bandwidth(4.15, 0.0, 55.0)
+    try:
+        narrow = result({"tt": 57.0, "ss_hot": 55.5})
+        narrow["figures"]["ss_hot"]["bw_ghz"] = 2.5
+        wide = result({"tt": 56.0, "ss_hot": 55.1})
+        wide["figures"]["ss_hot"]["bw_ghz"] = 3.0
+        short = result({"tt": 56.0, "ss_hot": 54.0})
+        short["figures"]["ss_hot"]["bw_ghz"] = 3.5
+        assert chain_search.score(wide) > chain_search.score(narrow)
+        assert chain_search.score(short) == pytest.approx(35.0 - 10.0)
+    finally:
+        chain_search.set_bandwidth(*saved)

@@ -4,7 +4,8 @@
 
 A sizing file names, for each of the three stages, the device width, load and feedback resistances,
 the density that the bias holds the stage devices at, and the density of the bleeds at the lowest
-headroom. Each candidate is written into a copy of circuits/, with --layout the drawn core's
+headroom, and the spirals of stages 2 and 3, which are used where a stage has no derived spiral.
+Each candidate is written into a copy of circuits/, with --layout the drawn core's
 estimated wiring is added to each signal net, its spirals are derived by the chain model at tt, and
 the whole front end is simulated at every corner of signoff/seitia.toml and at the crossing
 ff_cold_wcs. The score is the least
@@ -35,13 +36,16 @@ STAGES = 3
 STAGE_FIELDS = ("width_um", "load_ohm", "feedback_ohm")
 DENSITY_FIELD = "density_ua_per_um"
 BLEED_FIELD = "bleed_density_ua_per_um"
-GLOBAL_FIELDS = (DENSITY_FIELD, BLEED_FIELD)
+SPIRAL_FIELDS = ("spiral_2_nh", "spiral_3_nh")
+GLOBAL_FIELDS = (DENSITY_FIELD, BLEED_FIELD, *SPIRAL_FIELDS)
 BOUNDS = {
     "width_um": (10.0, 300.0),
     "load_ohm": (100.0, 3000.0),
     "feedback_ohm": (60.0, 5000.0),
     DENSITY_FIELD: (8.0, 40.0),
     BLEED_FIELD: (10.0, 45.0),
+    "spiral_2_nh": (0.3, 5.0),
+    "spiral_3_nh": (0.3, 5.0),
 }
 
 # Wiring of the drawn core, fitted on its extraction: fF per um of drain and gate width, and per net
@@ -58,6 +62,8 @@ SPLIT_PMOS_GD_FF = 0.095
 
 # Judged figures
 BANDWIDTH_MIN_GHZ = 4.3
+BANDWIDTH_WEIGHT_DB = 10.0
+TRANSIMPEDANCE_FLOOR_DB = None
 PEAKING_MAX_DB = 1.0
 NOISE_MAX_UA = 1.8
 CURRENT_MAX_MA = 16.4
@@ -112,7 +118,7 @@ def write_sizing(path, sizing):
 
 
 def to_vector(sizing):
-    """Widths, loads and feedbacks, each for stages 1 to 3, then the two densities."""
+    """Widths, loads and feedbacks, each for stages 1 to 3, then the two densities and two spirals."""
     values = [stage[name] for name in STAGE_FIELDS for stage in sizing["stages"]]
     return np.array(values + [sizing[name] for name in GLOBAL_FIELDS])
 
@@ -251,17 +257,18 @@ def set_spirals(folder, inductances):
 
 # Judge one candidate
 
-def derive_spirals(folder, work, mode):
-    """The chain model's derived spirals at tt, with the small spiral where a stage has none."""
+def derive_spirals(folder, work, mode, sizing):
+    """The chain model's derived spirals at tt, with the sizing's own spiral where a stage has none."""
     topology = read_topology(Path(folder))
     run = chain_deck.simulate_corner(topology, corners.read_corners()["tt"], Path(work), Path(folder))
     derivations = chain_model.derive_inductances(topology, run, estimates=False)
+    chosen = [SMALL_SPIRAL_NH] + [sizing[name] for name in SPIRAL_FIELDS]
     spirals, missing = [], 0
     for k, derivation in enumerate(derivations):
         if derivation.final is not None:
             spirals.append(derivation.final)
         else:
-            spirals.append(SMALL_SPIRAL_NH * 1e-9)
+            spirals.append(chosen[k] * 1e-9)
             missing += 1 if (mode == "all" or k == 0) else 0
     return spirals, missing
 
@@ -312,7 +319,8 @@ def evaluate(job):
             write_circuits(folder / "circuits", sizing)
             if layout:
                 add_layout_estimates(folder / "circuits", sizing)
-            spirals, missing = derive_spirals(folder / "circuits", folder / "derive", mode)
+            set_spirals(folder / "circuits", [SMALL_SPIRAL_NH * 1e-9] + [sizing[name] * 1e-9 for name in SPIRAL_FIELDS])
+            spirals, missing = derive_spirals(folder / "circuits", folder / "derive", mode, sizing)
             set_spirals(folder / "circuits", spirals)
             configured, extra = judged_corners(locked)
             figures = {c.name: corner_figures(folder / "circuits", c, folder / c.name) for c in configured + extra}
@@ -333,7 +341,10 @@ def score(result):
     peaking = max(f["peaking_db"] for f in everything)
     noise = max(f["noise_ua"] for f in everything)
     current = figures["tt"]["supply_ma"]
-    return (worst - 10 * max(0, BANDWIDTH_MIN_GHZ - bandwidth) - 10 * max(0, peaking - PEAKING_MAX_DB)
+    if TRANSIMPEDANCE_FLOOR_DB is not None:
+        # Hold the transimpedance at its floor and widen the band as far as the rest allows
+        worst = 10 * min(bandwidth, BANDWIDTH_MIN_GHZ) - 10 * max(0, TRANSIMPEDANCE_FLOOR_DB - worst)
+    return (worst - BANDWIDTH_WEIGHT_DB * max(0, BANDWIDTH_MIN_GHZ - bandwidth) - 10 * max(0, peaking - PEAKING_MAX_DB)
             - 10 * max(0, noise - NOISE_MAX_UA) - 3 * max(0, current - CURRENT_MAX_MA) - MISSING_SPIRAL_DB * result["missing"])
 
 
@@ -348,6 +359,11 @@ def summary(result):
 
 # Search
 
+def set_bandwidth(least_ghz, weight_db, floor_db=None):
+    global BANDWIDTH_MIN_GHZ, BANDWIDTH_WEIGHT_DB, TRANSIMPEDANCE_FLOOR_DB
+    BANDWIDTH_MIN_GHZ, BANDWIDTH_WEIGHT_DB, TRANSIMPEDANCE_FLOOR_DB = least_ghz, weight_db, floor_db
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Search the chain sizes with derived spirals.")
     parser.add_argument("start", type=Path)
@@ -359,7 +375,11 @@ def main(argv=None):
     parser.add_argument("--step", type=float, default=0.08, help="starting step, in natural log of each size")
     parser.add_argument("--layout", action="store_true", help="add the drawn core's estimated wiring to each net")
     parser.add_argument("--locked", action="store_true", help="judge the transimpedance at the locked corners alone")
+    parser.add_argument("--bandwidth", type=float, default=BANDWIDTH_MIN_GHZ, help="least bandwidth at any corner, GHz")
+    parser.add_argument("--bandwidth-weight", type=float, default=BANDWIDTH_WEIGHT_DB, help="penalty per GHz short, dB")
+    parser.add_argument("--floor", type=float, help="hold the transimpedance at this floor, dBOhm, and widen the band instead")
     args = parser.parse_args(argv)
+    set_bandwidth(args.bandwidth, args.bandwidth_weight, args.floor)
 
     low, high = np.log(bounds()[0]), np.log(bounds()[1])
     mean = np.clip(np.log(to_vector(read_sizing(args.start))), low, high)

@@ -1,35 +1,58 @@
-# Transimpedance and noise short at the hot corners
+# Transimpedance and bandwidth over the corners
 
 ## What failed
 
-The first whole circuit misses two binding rows on the schematic (`signoff run signoff/seitia.toml`,
-first landing): the differential transimpedance is 48.7 dBOhm at ff_hot against 55 dBOhm, and the
-input noise is 2.48 uA at ff_hot against 2 uA. Bandwidth, peaking, pulses and power are met.
+The first whole circuit missed 55 dBOhm at every locked corner (48.7 dBOhm at ff_hot to 52.2 dBOhm at
+ss_cold, `signoff run signoff/seitia.toml` on efcc4c0) and spread from 44.8 to 58.0 dBOhm over the
+three crossings. Its input noise reached 2.48 uA at ff_hot.
 
 ## Cause
 
-The chain's gain-bandwidth product is short by about a factor of two at its slowest corners.
+Three things moved the gain, one after the other.
 
-- The stages are self-biased through their resistor loads, so their current follows the supply and
-  the threshold. The chain draws 10.6 mA at ss_cold and 23.1 mA at ff_hot for 16.2 mA at tt. The slow
-  corners set the bandwidth and the hot corners the gain.
-- The power row leaves about 8 mA for each chain at tt, because the replica chain draws as much as the
-  main chain.
-- Above 1.6 GHz each spiral port is a resistor of 1 kOhm times 3 nH over l to ground, and the plan's
-  10 fF of wire on every net that crosses the core costs 0.5 GHz at ss_hot.
-- Equation 5.4 limits the feedback resistance of a stage to a few hundred ohms for a spiral of 5 nH
-  or less. The search therefore lets stages 2 and 3 run with light feedback and small spirals.
-- The noise follows the 132 ohm stage-1 feedback, which holds the bandwidth, and both chains add to it.
+- The stages were self-biased through their loads, so their gain was (gm/ID) times the headroom
+  VDD - VGS, which spans 0.34 V (ss_cold) to 0.83 V (ff_hot at 1.32 V).
+- The feedback resistor was rsil with rhigh, about 20 % of process spread, while the loads were rppd.
+- The sensitivity runs (doc/sensitivity.md, first table) gave -3.4 dB for fast passives, -2.5 dB
+  for 1.08 V and -1.9 dB for 105 C against tt.
+
+Two limits of the technique then bound what any sizing could reach.
+
+- With the spiral model's Cs scaling with l, a stage's feedback zero is real only while
+  R - 1/Gm <= sqrt(L / Cs) / 2, about 194 ohm (spiral-real-zero.md). Three stages that all meet that
+  bound load one another, and the chain loses its gain.
+- The drawn core is extracted one finger at a time. The kit's model gives a single finger about
+  0.2 fF/um more gate fringe on each side than it gives the same width in one many-finger instance
+  (cfrw is divided by ng), so the extracted stages carry about 30 % more gate capacitance than the
+  schematic. With the first layout's wiring this cost 40 % of the bandwidth at ss_hot.
 
 ## Attempts
 
-1. Chain sized by `tools/chain_search.py` on the whole front end at all five corners, with at least
-   4.25 GHz, at most 0.3 dB of peaking, a bandwidth ratio of at least 1.55 and at most 16.2 mA at tt.
-   The best sizing (tools/chain_sizing.json) gives 48.7 dBOhm at its worst corner. Lowering the
-   bandwidth floor to the limit would buy less than 1 dB.
+1. Chain sized by the first chain search on the whole front end at all five corners (commit b087fb6).
+   48.7 dBOhm at its worst corner, 4.24 GHz, schematic.
+2. Redesign for gain at every corner (commit 0e36c09): feedback resistors of 15 % rsil and 85 % rppd,
+   a constant-gm bias built from a copy of the stage device at its own density against an rppd
+   (seitia_bias), PMOS bleeds at d1 and d2 held by two servos at that density (seitia_servo),
+   stage 1's spiral from the exact cancellation condition, and the sizes from
+   `python3 tools/chain_search.py` over the configuration's corners. Before sizing, the same search
+   with every spiral derived (`--derive all`) reached at best 41 dBOhm at its worst corner, with
+   2.6 uA of noise, so stages 2 and 3 run at light feedback with the smallest spirals. On the
+   schematic every binding row was met at the five locked corners and the two crossings added as
+   corners: 56.3 dBOhm at worst (ff_hot_1v08), 4.31 GHz (ss_hot), 1.59 uA, -21.0 dB, 19.2 mW
+   (`signoff run signoff/seitia.toml` on 0e36c09). The first drawn core then cut the bandwidth to
+   2.27 GHz at ss_hot.
+3. Sizing with the drawn core's wiring and the extraction's finger capacitance estimated in the search
+   (`--layout`, fitted on the second layout's extraction by `make wiring-fit` and on a finger-by-finger
+   comparison of the kit's model), servo OTAs kept out of triode, and PMOS followers tried in the
+   buffer to recover its loss. The followers raised the midband by 0.8 to 1.0 dB but their n-wells
+   on the outputs gave the bandwidth back (pmos-follower.md), so the NMOS followers stay. With the
+   estimates the search traded, at ss_hot, 55 dBOhm at 2.5 GHz, 50.8 dBOhm at 3.3 GHz and 45 dBOhm at
+   4.2 GHz, where the noise then rose to 2.4 uA. The figures of the design as built are in the README.
 
 ## Open
 
-Transimpedance and noise stay on the pending list. Two more recorded attempts are needed before either
-can stand as out of reach. Candidates are a bias that holds each stage's current over the corners and
-a lower-capacitance load on d1 and d2.
+Attempt 3 keeps the transimpedance and noise rows met and leaves the bandwidth row short on the
+extracted core. That row stays in signoff/pending with its best figure. The analysis above is why a
+fourth resizing of this topology cannot close it: at the bandwidth limit the chain's
+gain-bandwidth product is set by the stage devices' extracted gate capacitance, and the only stages
+whose spirals can cancel a pole are ones with heavy feedback and little gain.
