@@ -17,6 +17,9 @@ set num_threads=1
 op
 
 * headroom: drops across the main chain's loads, and the output common-mode level
+* Each bleed runs from vdd to its drain beside the load, so its source-drain voltage is the load's
+* drop. Its source-gate voltage and its gate's level above vss show how far the servo OTA's output
+* sits from either rail.
 let load1_v = v(vdd) - v(xdut.xopen.d1m)
 let load2_v = v(vdd) - v(xdut.xopen.d2m)
 let load3_v = v(vdd) - v(xdut.xopen.d3m)
@@ -25,6 +28,14 @@ echo "load1_v = $&load1_v"
 echo "load2_v = $&load2_v"
 echo "load3_v = $&load3_v"
 echo "out_cm_v = $&out_cm_v"
+let bleed1_vsg_v = v(vdd) - v(xdut.vb1)
+let bleed2_vsg_v = v(vdd) - v(xdut.vb2)
+let vb1_v = v(xdut.vb1)
+let vb2_v = v(xdut.vb2)
+echo "bleed1_vsg_v = $&bleed1_vsg_v"
+echo "bleed2_vsg_v = $&bleed2_vsg_v"
+echo "vb1_v = $&vb1_v"
+echo "vb2_v = $&vb2_v"
 
 ac dec 50 1meg 30g
 let zt_db = db(v(outp) - v(outn))

@@ -3,8 +3,8 @@
 .include load.sp
 
 * Set the photocurrents
-* 20 uA of ambient light plus four sigma of the chain offset referred to inp (sigma 19.9 uA at tt,
-* 20 samples of the offset testbench).
+* The ceiling is 20 uA of ambient light plus four sigma of the chain offset referred to inp, rounded
+* up (sigma 18.8 uA over the 20 samples of the offset testbench at tt).
 .param ambient = 20u
 .param ceiling = 100u
 
@@ -205,12 +205,16 @@ let pm_servo_deg = 180 + phase_servo
 let pm_bias_deg = 180 + phase_bias
 let ugf_bias_khz = ugf_bias_hz / 1e3
 if $servo1_active = 1
-  let pm_stage1_deg = 180 + phase_stage1
-  let ugf_stage1_khz = ugf_stage1_hz / 1e3
+  if dc_gain_stage1_db > 0
+    let pm_stage1_deg = 180 + phase_stage1
+    let ugf_stage1_khz = ugf_stage1_hz / 1e3
+  end
 end
 if $servo2_active = 1
-  let pm_stage2_deg = 180 + phase_stage2
-  let ugf_stage2_khz = ugf_stage2_hz / 1e3
+  if dc_gain_stage2_db > 0
+    let pm_stage2_deg = 180 + phase_stage2
+    let ugf_stage2_khz = ugf_stage2_hz / 1e3
+  end
 end
 let ugf_dark_khz = ugf_dark_hz / 1e3
 let ugf_ambient_khz = ugf_ambient_hz / 1e3
@@ -237,12 +241,16 @@ echo "ugf_bias_khz = $&ugf_bias_khz"
 echo "dc_gain_stage1_db = $&dc_gain_stage1_db"
 echo "dc_gain_stage2_db = $&dc_gain_stage2_db"
 if $servo1_active = 1
-  echo "pm_stage1_deg = $&pm_stage1_deg"
-  echo "ugf_stage1_khz = $&ugf_stage1_khz"
+  if dc_gain_stage1_db > 0
+    echo "pm_stage1_deg = $&pm_stage1_deg"
+    echo "ugf_stage1_khz = $&ugf_stage1_khz"
+  end
 end
 if $servo2_active = 1
-  echo "pm_stage2_deg = $&pm_stage2_deg"
-  echo "ugf_stage2_khz = $&ugf_stage2_khz"
+  if dc_gain_stage2_db > 0
+    echo "pm_stage2_deg = $&pm_stage2_deg"
+    echo "ugf_stage2_khz = $&ugf_stage2_khz"
+  end
 end
 echo "ugf_servo_khz = $&ugf_servo_khz"
 echo "lowpass_khz = $&lowpass_khz"
@@ -266,13 +274,31 @@ if pm_bias_deg < phase_margin_deg
   let phase_margin_deg = pm_bias_deg
 end
 if $servo1_active = 1
-  if pm_stage1_deg < phase_margin_deg
-    let phase_margin_deg = pm_stage1_deg
+  if dc_gain_stage1_db > 0
+    if pm_stage1_deg < phase_margin_deg
+      let phase_margin_deg = pm_stage1_deg
+    end
   end
 end
 if $servo2_active = 1
-  if pm_stage2_deg < phase_margin_deg
-    let phase_margin_deg = pm_stage2_deg
+  if dc_gain_stage2_db > 0
+    if pm_stage2_deg < phase_margin_deg
+      let phase_margin_deg = pm_stage2_deg
+    end
+  end
+end
+* An active servo whose loop gain at 1 Hz is below 1 does not regulate and has no crossing, so it
+* gives no margin. Its crossing is read only where the gain at 1 Hz is above 1.
+if $servo1_active = 1
+  if dc_gain_stage1_db <= 0
+    set settled = 0
+    echo "loop: error, the stage 1 servo is active but its loop gain never reaches 1"
+  end
+end
+if $servo2_active = 1
+  if dc_gain_stage2_db <= 0
+    set settled = 0
+    echo "loop: error, the stage 2 servo is active but its loop gain never reaches 1"
   end
 end
 if $settled = 0

@@ -13,6 +13,8 @@ from seitia import measure
 PULSE_START = 2e-9
 PULSE_WINDOW = 3e-9
 STEP_SETTLED = 6e-9
+# The input pulse's fall ends 1.1 ns after it starts (100 ps edges, 900 ps top)
+PULSE_FALL_END = PULSE_START + 1.1e-9
 
 
 def _midband(folder):
@@ -69,6 +71,7 @@ def _pulse(folder, name, current):
 def pulse(folder):
     _, t10, error10 = _pulse(folder, "pulse10.dat", 10e-6)
     _, t50, error50 = _pulse(folder, "pulse50.dat", 50e-6)
+    time50, (out50,) = measure.read_wrdata(folder / "pulse50.dat", 1)
     time, (step,) = measure.read_wrdata(folder / "step10.dat", 1)
     return {
         "peak_error_10ua_db": error10,
@@ -78,6 +81,9 @@ def pulse(folder):
         "peak_time_50ua_ps": (t50 - PULSE_START) * 1e12,
         "peak_skew_ps": abs(t50 - t10) * 1e12,
         "overshoot_pct": measure.overshoot_pct(time, step, PULSE_START, STEP_SETTLED),
+        # The 50 uA pulse's output 300 ps and 600 ps after the input's fall, in percent of its peak
+        "tail_300ps_pct": measure.tail_pct(time50, out50, PULSE_START, PULSE_FALL_END, 300e-12),
+        "tail_600ps_pct": measure.tail_pct(time50, out50, PULSE_START, PULSE_FALL_END, 600e-12),
     }
 
 

@@ -175,6 +175,23 @@ def overshoot_pct(time, signal, start, settle_from):
     return max(0.0, 100 * (peak - step) / step)
 
 
+def tail_pct(time, signal, start, peak_end, after):
+    """Signal a time `after` past peak_end, in percent of the peak, both above the baseline before start."""
+    time = _check_axis(time, "time")
+    signal = np.asarray(signal, dtype=float)
+    before = time < start
+    if np.count_nonzero(before) < 2:
+        raise MeasureError("no baseline before the pulse")
+    at = peak_end + after
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"the record ends before {at * 1e9:.3f} ns")
+    baseline = float(np.mean(signal[before]))
+    peak = float(np.max(signal[(time >= start) & (time <= peak_end)])) - baseline
+    if peak <= 0:
+        raise MeasureError("the pulse does not rise")
+    return 100 * (float(np.interp(at, time, signal)) - baseline) / peak
+
+
 def phase_margin(freq, gain_db, phase_deg):
     """Phase margin at the first unity-gain crossing of a loop gain.
 

@@ -124,6 +124,16 @@ def test_overshoot_of_second_order_step():
     assert measure.overshoot_pct(time, shifted, 2e-9, 6e-9) == pytest.approx(16.3, abs=0.2)
 
 
+def test_tail_of_exponential_decay():
+    # a top of 40 mV from 2 to 3.1 ns on a 5 mV baseline, then exp(-t / 200 ps): 22.3 % at 300 ps
+    time = np.linspace(0, 6e-9, 3001)
+    above = np.where(time < 2e-9, 0.0, np.where(time <= 3.1e-9, 0.04, 0.04 * np.exp(-(time - 3.1e-9) / 200e-12)))
+    signal = 0.005 + above
+    assert measure.tail_pct(time, signal, 2e-9, 3.1e-9, 300e-12) == pytest.approx(22.31, abs=0.05)
+    with pytest.raises(measure.MeasureError):
+        measure.tail_pct(time, signal, 2e-9, 3.1e-9, 3e-9)
+
+
 def test_phase_margin_of_two_pole_loop():
     freq = np.logspace(2, 8, 2000)
     s = 1j * freq
