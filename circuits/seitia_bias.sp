@@ -7,7 +7,7 @@
 * short channel's drain-voltage sensitivity drops out.
 XM1 vref vref vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=7.36u pd=5.76u $ two 2.5 um fingers like the stages, about 100 uA
 XM2 n2 vref ns vss sg13_lv_nmos w=20u l=0.13u ng=8 as=5.2p ad=3.8p ps=23.5u pd=23.04u $ K = 4 in the same fingers
-XRB ns vss vss rppd w=2u l=6.256u $ 757 ohm sets 28 uA/um, an rppd like the stage loads
+XRB ns vss vss rppd w=2u l=6.256u $ about 846 ohm, the search's fitted law for 23.3 uA/um; an rppd like the stage loads
 XM3 vref vpg vdd vdd sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ equal sources for both branches
 XM4 n2 vpg vdd vdd sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ matches XM3
 

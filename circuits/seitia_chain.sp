@@ -4,12 +4,13 @@
 .subckt seitia_chain in d1 f1 d2 f2 d3 f3 vb1 vb2 vdd vss
 
 * stage 1, transimpedance
-* 159.69 um at the reference density of about 28 uA/um. The 198 ohm feedback keeps R - 1/Gm
-* under the 194 ohm at which the feedback zero stays real, so stage 1 has a cancelling spiral.
+* 193.32 um, from tools/chain_search.py with the drawn core's wiring estimated. The 152 ohm feedback
+* keeps R - 1/Gm under the 194 ohm at which the feedback zero stays real, so stage 1 has a
+* cancelling spiral.
 X1 in d1 f1 vdd vss seitia_stage w=193.32u ng=78 rlw=7.7u rll=10.051u rfw=2u rfl=5.270u rpw=2u rpl=0.729u
 
 * stage 2, gain
-* Its 749 ohm feedback is light, so stage 2 drives stage 3 mostly as a transconductor.
+* Its 827 ohm feedback is light, so stage 2 drives stage 3 mostly as a transconductor.
 X2 d1 d2 f2 vdd vss seitia_stage w=120.29u ng=48 rlw=4.8u rll=4.129u rfw=2u rfl=34.328u rpw=2u rpl=5.153u
 
 * stage 3, drives the buffer and the offset loop

@@ -88,6 +88,16 @@ def benches(path=GENERATED, root=ROOT):
     return {entry["name"]: entry for entry in corners.read_config(root / path, root).get("bench", [])}
 
 
+def netlists(path=GENERATED, root=ROOT):
+    """Words for what the runs simulate: the cells with a layout key extracted, the rest from schematic."""
+    cells = corners.read_config(root / path, root).get("cell", [])
+    drawn = sorted(entry["name"] for entry in cells if isinstance(entry, dict) and "layout" in entry)
+    if not drawn:
+        return "on the schematic netlists"
+    return (f"with {', '.join(drawn)} extracted from {'its' if len(drawn) == 1 else 'their'} drawn layout "
+            "(capacitance only) and every other cell from its schematic netlist")
+
+
 # Read what a run printed
 
 def read_printed(text):

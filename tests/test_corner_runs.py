@@ -99,3 +99,11 @@ def test_generated_configuration_holds_every_corner(tmp_path):
     assert {"tt_1v08", "tt_mos_ff", "ff_hot_1v08", "ss_cold_bcs", "ff_cold_wcs"} <= set(every)
     found = corner_runs.rows(tmp_path / "corners.toml")
     assert found["transimpedance"].low == 55 and found["peaking"].high == 2
+
+
+def test_netlist_words_name_the_drawn_cells(tmp_path):
+    config = tmp_path / "a.toml"
+    config.write_text('[[cell]]\nname = "core"\nlayout = "build/gds/core.gds"\n\n[[cell]]\nname = "loop"\n')
+    assert corner_runs.netlists(config, tmp_path).startswith("with core extracted from its drawn layout")
+    config.write_text('[[cell]]\nname = "loop"\n')
+    assert corner_runs.netlists(config, tmp_path) == "on the schematic netlists"

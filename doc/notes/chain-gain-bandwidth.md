@@ -47,7 +47,11 @@ Two limits of the technique then bound what any sizing could reach.
    buffer to recover its loss. The followers raised the midband by 0.8 to 1.0 dB but their n-wells
    on the outputs gave the bandwidth back (pmos-follower.md), so the NMOS followers stay. With the
    estimates the search traded, at ss_hot, 55 dBOhm at 2.5 GHz, 50.8 dBOhm at 3.3 GHz and 45 dBOhm at
-   4.2 GHz, where the noise then rose to 2.4 uA. The figures of the design as built are in the README.
+   4.2 GHz, where the noise then rose to 2.4 uA. The sizing was chosen at the 55.6 dBOhm floor
+   (`--floor 55.6`) and drawn again. `signoff run signoff/seitia.toml` on commit fd37bcd, with the
+   core extracted, gave 55.1 dBOhm at worst (ff_hot_1v08), 1.72 uA, -29.0 dB and 19.3 mW, and a
+   bandwidth of 3.11 GHz at ss_hot, 3.69 GHz at ss_cold and 4.80 GHz at tt. The figures per corner
+   are in the README.
 
 ## Open
 

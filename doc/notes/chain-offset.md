@@ -13,8 +13,7 @@ run split it by device, so which devices dominated in the first chain was not tr
 
 ## Fix
 
-The sinks are sized from the measured sigma, not the plan's. In the offset testbench of `signoff run signoff/seitia.toml` on commit c013af7 with the
-loop bench of this change, the main sink carries 67 to 132 uA over the 20 samples at tt, a mean of
+The sinks are sized from the measured sigma, not the plan's. In the offset testbench of `signoff run signoff/seitia.toml` on commit fd37bcd, the main sink carries 67 to 132 uA over the 20 samples at tt, a mean of
 90.7 uA and a sigma of 18.8 uA, which is the chain offset referred to inp. The standing current is
 about 4.8 sigma, so no sample drives the main sink to zero. The loop testbench's ceiling case carries
 100 uA of photocurrent, 20 uA of ambient light plus four sigma.
