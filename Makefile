@@ -18,9 +18,9 @@ build/.deps: requirements.txt
 	touch $@
 
 # Run the pulse bench at tt and plot its response
-pulse: deps
+pulse: deps layout
 	signoff sim $(CONFIG) pulse --corner tt
-	$(PYTHON) -m seitia.plots pulse $(RUNS)/seitia.sim.pulse/spec/pulse/tt doc/plots/pulse_tt.png
+	$(PYTHON) -m seitia.plots pulse $(RUNS)/seitia.sim.pulse/spec/pulse/tt doc/plots/pulse_tt.png "core extracted, make pulse"
 
 test: deps
 	$(PYTHON) -m pytest -v tests
@@ -30,11 +30,11 @@ inductors: deps
 	$(PYTHON) -m seitia.inductors --report doc/inductors.md
 
 # Move one factor at a time from tt and report the change in gain and bandwidth
-sensitivity: deps
+sensitivity: deps layout
 	$(PYTHON) -m seitia.sensitivity --report doc/sensitivity.md
 
 # Run each block's shortest bench at the crossings that the locked corners leave out
-crossings: deps
+crossings: deps layout
 	$(PYTHON) -m seitia.crossings --report doc/crossings.md
 
 # Draw the core with the kit's PCells into build/gds
@@ -56,6 +56,7 @@ wiring-fit: deps
 
 signoff: deps layout
 	signoff run $(CONFIG)
+	signoff run signoff/seitia_core.toml
 
 clean:
 	rm -rf build

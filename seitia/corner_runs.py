@@ -112,7 +112,10 @@ def read_printed(text):
             number = float(value)
         except ValueError:
             continue
-        if name in found and found[name] != number and not (math.isnan(found[name]) and math.isnan(number)):
+        # A measure prints seven digits and an echo six, so a repeat may differ in the last one
+        same = math.isclose(found.get(name, number), number, rel_tol=1e-5) or (
+            math.isnan(found.get(name, number)) and math.isnan(number))
+        if not same:
             raise RunError(f"{name} was printed twice with different values ({found[name]:g}, {number:g})")
         found[name] = number
     return found
@@ -160,7 +163,9 @@ def summary_count(printout, bench, corner):
             pairs = [item for item in text.split(", ") if re.fullmatch(r"\w+=\S+", item)]
             if len(pairs) != len(text.split(", ")):
                 raise RunError(f"signoff's summary of {bench} at {corner} is not a list of figures: {line}")
-            return len(pairs) + (int(more.group(1)) if more else 0)
+            # A measure that the bench lets fail is listed as name=none and prints no number
+            failed = [item for item in pairs if item.endswith("=none")]
+            return len(pairs) - len(failed) + (int(more.group(1)) if more else 0)
     raise RunError(f"signoff printed no summary of {bench} at {corner}:\n{printout}")
 
 

@@ -1,7 +1,9 @@
 """Datasheet plots from signoff run folders.
 
-    python3 -m seitia.plots pulse RUN_FOLDER OUT.png
-    python3 -m seitia.plots ac RUN_FOLDER OUT.png
+    python3 -m seitia.plots pulse RUN_FOLDER OUT.png [LABEL]
+    python3 -m seitia.plots ac RUN_FOLDER OUT.png [LABEL]
+
+LABEL, put in the title after the corner, says what was simulated and by which run.
 """
 
 import sys
@@ -47,13 +49,14 @@ def ac(folder, out, title):
 
 
 def main(argv):
-    if len(argv) != 4 or argv[1] not in ("pulse", "ac"):
+    if len(argv) not in (4, 5) or argv[1] not in ("pulse", "ac"):
         print(__doc__, file=sys.stderr)
         return 2
     folder, out = Path(argv[2]), Path(argv[3])
     print(f"plotting {argv[1]} from {folder} to {out}")
     try:
-        {"pulse": pulse, "ac": ac}[argv[1]](folder, out, f"{argv[1]}, {folder.name}, schematic")
+        label = argv[4] if len(argv) == 5 else "schematic"
+        {"pulse": pulse, "ac": ac}[argv[1]](folder, out, f"{argv[1]}, {folder.name}, {label}")
     except measure.MeasureError as error:
         print(error, file=sys.stderr)
         return 1

@@ -34,6 +34,10 @@ def test_a_figure_printed_twice_differently_fails():
         corner_runs.read_printed("gain = 1\ngain = 2\n")
 
 
+def test_a_figure_printed_again_with_fewer_digits_is_read_once():
+    assert corner_runs.read_printed("gain = 1.951953e+01\ngain = 19.5195\n") == {"gain": 19.5195}
+
+
 def test_rows_judge_both_bounds():
     low = Row("transimpedance", "ac.zt_dbohm", "dBOhm", low=55)
     high = Row("peaking", "ac.peaking_db", "dB", high=2)
@@ -67,6 +71,7 @@ def test_summary_count():
     text = "ac tt: load1_v=0.576, zt_dbohm=51.253, bw_ghz=6.8859\nrow transimpedance, missed"
     assert corner_runs.summary_count(text, "ac", "tt") == 3
     assert corner_runs.summary_count("loop tt: a=1, b=2 and 4 more", "loop", "tt") == 6
+    assert corner_runs.summary_count("loop tt: ugf=none, a=1, b=2 and 4 more", "loop", "tt") == 6
     with pytest.raises(RunError):
         corner_runs.summary_count("ac tt: ngspice: Error: no such vector", "ac", "tt")
     with pytest.raises(RunError):

@@ -17,3 +17,6 @@ of a shunt-feedback stage, the lowest-impedance node, it costs little.
 
 The rsil and rhigh run from the drain to the joint fb, and the spiral runs from fb to the stage
 input. seitia_stage keeps its ports. The chain model and every bench use this orientation.
+
+The chain model now compares both orders for every stage at tt (`make inductors`, doc/inductors.md,
+section Spiral order) and keeps the spiral on the input side for all three stages.
