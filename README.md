@@ -69,6 +69,11 @@ pulse top that makes the peak time of one amplitude jump by about 470 ps
 `signoff run signoff/seitia_core.toml`, which judges the drawn core alone, ends in SIGNOFF PASS on
 the same commit (section Layout).
 
+The third crossing, ff_cold_wcs (fast transistors, 1.32 V, -40 C, slow passives), is not a corner
+of the configuration. There the ac, startup and loop testbenches meet every row that they print:
+61.99 dBOhm, 4.13 GHz, no peaking, a start-up ratio of 1 and 60.7 degrees (`make crossings` on
+commit 540e3db, doc/crossings.md). The noise, supply and pulse testbenches were not run there.
+
 ## Getting started
 
 You need the IHP SG13G2 PDK under $PDK_ROOT (default /opt/pdk), ngspice 45, KLayout with its Python
