@@ -55,8 +55,9 @@ ss_cold_bcs). Worst means the worst corner, or the worst mismatch sample where t
 | Output offset after the loop (stretch) | at most 3 mV | 1.11 mV | tt, sample 19 of 20 | core extracted | met |
 | 100 uA pulse against linear (stretch) | at most 1 dB | 0.34 dB | tt | core extracted | met |
 
-The run ends in SIGNOFF FAIL, because the pulse timing miss was not yet in signoff/pending when it
-ran; with that row listed, the same figures give SIGNOFF OPEN. Only SIGNOFF PASS is signed off.
+That run ended in SIGNOFF FAIL, because the pulse timing miss was listed in signoff/pending only
+after it. `.ci/run` in a clean clone of commit 8d45da8, with the same circuits, gave the same figures
+and SIGNOFF OPEN, with every miss listed, in 3 min 44 s on 8 cores. Only SIGNOFF PASS is signed off.
 
 On the schematic, with no extraction, the same circuit gives 6.00 GHz at tt, 5.31 GHz at ss_cold
 and 4.87 GHz at ss_hot (`signoff sim signoff/seitia.toml ac --corner CORNER --schematic` on commit
