@@ -60,8 +60,9 @@ after it. `.ci/run` in a clean clone of commit 8d45da8, with the same circuits, 
 and SIGNOFF OPEN, with every miss listed, in 3 min 44 s on 8 cores. Only SIGNOFF PASS is signed off.
 
 On the schematic, with no extraction, the same circuit gives 6.00 GHz at tt, 5.31 GHz at ss_cold
-and 4.87 GHz at ss_hot (`signoff sim signoff/seitia.toml ac --corner CORNER --schematic` on commit
-060fefe), so every corner meets the bandwidth row before the core is drawn. The loss comes mostly
+and 4.87 GHz at ss_hot (`signoff sim signoff/seitia.toml ac --corner CORNER --schematic` on the circuits of
+commit 060fefe), so the schematic meets the bandwidth row at the three corners run, which include
+the two slowest. The loss comes mostly
 from the extraction's per-finger gate fringe (see Layout). The bandwidth miss stands after three
 recorded attempts (doc/notes/chain-gain-bandwidth.md). The pulse timing miss comes from a dip in the
 pulse top that makes the peak time of one amplitude jump by about 470 ps
