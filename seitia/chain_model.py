@@ -216,15 +216,16 @@ class Derivation:
     damping: object
 
 
-def derive_inductances(topology, run, facings=None, scales=None, ceiling=CEILING_H, estimates=True):
+def derive_inductances(topology, run, facings=None, scales=None, ceiling=CEILING_H, estimates=True, overshoot=None):
     """Exact value of each stage, then one damping factor on every derived spiral.
 
     Each exact value is found with the other spirals at their seitia.sp values. A stage whose
     exact value lies above the spiral limit, or that has none below the ceiling, gets no derived
     spiral and keeps its seitia.sp spiral. The factor starts at 1 and falls in steps until the
-    chain's step response at tt overshoots by at most OVERSHOOT_LIMIT_PCT, the overshoot of a
-    lone pair with a damping ratio of DAMPING_TARGET. The response is judged rather than the
-    pair, because the feedback zero sits beside the remaining pair and flattens it.
+    step response overshoots by at most OVERSHOOT_LIMIT_PCT, the overshoot of a lone pair with a
+    damping ratio of DAMPING_TARGET. The response is judged rather than the pair, because the
+    feedback zero sits beside the remaining pair and flattens it. overshoot, given the spirals,
+    returns the overshoot in per cent; without it the chain model's own step at tt is judged.
     """
     used = used_inductances(topology)
     count = len(topology.stages)
@@ -235,12 +236,16 @@ def derive_inductances(topology, run, facings=None, scales=None, ceiling=CEILING
     def inductances(factor):
         return [base * factor if base is not None else spiral for base, spiral in zip(bases, used)]
 
+    if overshoot is None:
+        def overshoot(spirals):
+            return step_overshoot_pct(topology, run, spirals, facings, scales)
+
     # Lower the factor until the step settles within the overshoot limit
     steps = 0
-    while steps < FACTOR_STEPS and step_overshoot_pct(topology, run, inductances(1 - FACTOR_STEP * steps), facings, scales) > OVERSHOOT_LIMIT_PCT:
+    while steps < FACTOR_STEPS and overshoot(inductances(1 - FACTOR_STEP * steps)) > OVERSHOOT_LIMIT_PCT:
         steps += 1
     factor = round(1 - FACTOR_STEP * steps, 6)
-    settled = step_overshoot_pct(topology, run, inductances(factor), facings, scales) <= OVERSHOOT_LIMIT_PCT
+    settled = overshoot(inductances(factor)) <= OVERSHOOT_LIMIT_PCT
 
     pairs = chain_pairs(topology, run, inductances(factor), facings, scales)
     derivations = []

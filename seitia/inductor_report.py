@@ -47,7 +47,7 @@ def _exact(meeting):
     return None if meeting is None else meeting.inductance
 
 
-def report_text(topology, runs, derivations, facings, fits, searches, failures, source=""):
+def report_text(topology, runs, derivations, facings, fits, searches, failures, source="", steps=None, chain_step=None):
     tt = runs["tt"]
     used = used_inductances(topology)
     limit = f"{SPIRAL_LIMIT_H * 1e9:g} nH"
@@ -92,8 +92,14 @@ def report_text(topology, runs, derivations, facings, fits, searches, failures, 
         "",
         f"The damping rule sets the final spiral. Its l may lie below the exact value by a factor, found in "
         f"steps of {FACTOR_STEP:g},",
-        f"until the chain's step response at tt overshoots by at most {OVERSHOOT_LIMIT_PCT:g} %, the overshoot of a lone pair",
-        f"with a damping ratio of {DAMPING_TARGET:g}. The response is judged rather than the pair, because the",
+        f"until the whole front end's step response overshoots by at most {OVERSHOOT_LIMIT_PCT:g} % at every corner of "
+        "signoff/seitia.toml,",
+        f"the overshoot of a lone pair with a damping ratio of {DAMPING_TARGET:g}. Each step is the pulse testbench's "
+        "overshoot_pct,",
+        "run by signoff on a copy of the project with the drawn core extracted and the trial spirals in seitia.sp.",
+        "The whole front end is judged rather than the chain model, because the model holds neither the",
+        "buffer and loop around the chain nor the extracted core's wiring and per-finger gate fringe, and its",
+        "own step rings more than the circuit does. The response is judged rather than the pair, because the",
         "feedback zero sits beside the remaining pair and flattens it. The damping of the pair that each",
         f"stage owns is printed beside it. A stage whose exact value is above {limit}, or that has none, gets",
         f"no derived spiral and keeps its seitia.sp spiral. Every spiral, derived or used, must be at most {limit}.",
@@ -136,6 +142,17 @@ def report_text(topology, runs, derivations, facings, fits, searches, failures, 
         "The damping of a stage is that of the lowest complex pair in which the stage takes the largest share",
         "(modal participation of its nodes and spiral). A stage that owns no complex pair shows none.",
     ]
+    if steps:
+        lines += [
+            "",
+            "With the derived spirals the whole front end's step overshoots by:",
+            "",
+            "| " + " | ".join(steps) + " |",
+            "|" + "---|" * len(steps),
+            "| " + " | ".join(f"{value:.2f} %" for value in steps.values()) + " |",
+        ]
+        if chain_step is not None:
+            lines += ["", f"The chain model's own step at tt overshoots by {chain_step:.2f} % with the same spirals."]
 
     # Compare the orders
     lines += [

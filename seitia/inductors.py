@@ -9,9 +9,10 @@ import tempfile
 
 import numpy as np
 
-from seitia import fitting, gain_search, measure
+from seitia import fitting, front_end, gain_search, measure
 from seitia.chain_deck import PROBE_TOLERANCE, simulate_corner
-from seitia.chain_model import chain_pairs, compare_facings, derive_inductances, largest_difference_db, spiral_failures, transimpedance, used_inductances
+from seitia.chain_model import (chain_pairs, compare_facings, derive_inductances, final_inductances, largest_difference_db,
+                                spiral_failures, step_overshoot_pct, transimpedance, used_inductances)
 from seitia.chain_netlist import CIRCUITS, ROOT, read_topology
 from seitia.inductor_report import COMPARE_TOP_HZ, MODEL_TOLERANCE_DB, report_text
 from seitia import corners as corner_table
@@ -57,6 +58,7 @@ def main(argv=None):
     table = corner_table.read_corners()
     parser.add_argument("--corners", nargs="+", default=list(table), choices=list(table), help="tt always runs")
     parser.add_argument("--hold", action="append", default=[], metavar="PORT=VOLTS", help="DC level of a chain port held at AC ground")
+    parser.add_argument("--workers", type=int, default=4, help="whole-front-end pulse runs at once")
     args = parser.parse_args(argv)
     names = ["tt"] + [name for name in args.corners if name != "tt"]
 
@@ -88,9 +90,14 @@ def main(argv=None):
         if difference > MODEL_TOLERANCE_DB:
             raise ModelError(f"the model differs from ngspice by {difference:.2f} dB at tt")
 
-        # Derive the spirals at tt and compare the orders
-        progress("deriving the spirals at tt")
-        derivations = derive_inductances(topology, tt)
+        # Derive the spirals at tt, damped on the whole front end, and compare the orders
+        progress(f"deriving the spirals at tt, with the whole front end's step at {', '.join(table)}")
+        steps = front_end.FrontEndSteps(table, args.workers)
+        derivations = derive_inductances(topology, tt, overshoot=steps)
+        final = final_inductances(topology, derivations)
+        step_table = steps.overshoots(final)
+        chain_step = step_overshoot_pct(topology, tt, final)
+        progress("  whole front end's step overshoot: " + ", ".join(f"{name} {value:.2f} %" for name, value in step_table.items()))
         for k, d in enumerate(derivations, 1):
             exact = None if d.exact is None else d.exact.inductance
             progress(f"  stage {k}: exact {_nh(exact)}, equation 5.4 {_nh(d.estimate)}, derived {_nh(d.final)} (nH)")
@@ -122,7 +129,8 @@ def main(argv=None):
         # Write the report, then fail on any spiral over the limit
         failures = spiral_failures(topology, derivations)
         args.report.parent.mkdir(parents=True, exist_ok=True)
-        args.report.write_text(report_text(topology, runs, derivations, facings, fits, searches, failures, circuits_commit()))
+        args.report.write_text(report_text(topology, runs, derivations, facings, fits, searches, failures, circuits_commit(),
+                                                step_table, chain_step))
         progress(f"wrote {args.report}")
         if failures:
             raise SpiralLimitError("; ".join(failures))

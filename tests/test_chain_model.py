@@ -69,3 +69,21 @@ def test_both_orders_keep_the_transimpedance(tt_run):
         assert abs(trials[0].zt_dbohm - trials[1].zt_dbohm) < 0.05
         counted = [t for t in trials if t.exact is not None and t.exact.inductance <= chain_model.SPIRAL_LIMIT_H] or trials
         assert chosen in counted and chosen.bandwidth_hz == max(t.bandwidth_hz for t in counted)
+
+
+@pytest.mark.ngspice
+def test_damping_factor_follows_the_given_overshoot(tt_run):
+    # A step that overshoots by 10 % until stage 1's spiral is at most 0.95 of its exact value
+    topology, run = tt_run
+    exact = chain_model.derive_inductances(topology, run, estimates=False, overshoot=lambda spirals: 0.0)[0].final
+    seen = []
+
+    def overshoot(spirals):
+        seen.append(spirals[0])
+        return 10.0 if spirals[0] > 0.955 * exact else 1.0
+
+    derivation = chain_model.derive_inductances(topology, run, estimates=False, overshoot=overshoot)[0]
+    print(f"exact {exact * 1e9:.3f} nH, factor {derivation.factor}, derived {derivation.final * 1e9:.3f} nH")
+    assert derivation.factor == pytest.approx(0.95)
+    assert derivation.final == pytest.approx(0.95 * exact)
+    assert seen[0] == pytest.approx(exact)
