@@ -5,7 +5,7 @@ The plan was reviewed before design by reviewers who had no part in it (rows 1 t
 were raised later from the plan and the specification (rows C1 and C2), and a second review after
 the first whole circuit gave findings 10 to 15. The table keeps each finding with its failing case,
 its severity, what the design does about it and the test or run that covers it. Unless a row says
-otherwise, its figures come from `signoff run signoff/seitia.toml` on commit fd37bcd, with the core
+otherwise, its figures come from `signoff run signoff/seitia.toml` on commit 1f7b9ee, with the core
 (both chains and the bias) extracted from its drawn layout and every other cell from its schematic.
 Figures of the first circuit come from the same command on commit b087fb6, on the schematic.
 
@@ -86,7 +86,7 @@ Figures of the first circuit come from the same command on commit b087fb6, on th
      - Equation 5.4 asks for 10 nH to 30 nH at the planned feedback, where the spiral model
        self-resonates below 4 GHz and its ports load every node with a few hundred ohms.
      - high
-     - Every spiral is held to 5 nH (3.55, 0.30 and 0.30 nH). Each spiral faces its stage input.
+     - Every spiral is held to 5 nH (3.91, 0.30 and 0.30 nH). Each spiral faces its stage input.
        Stage 1's spiral is derived from the exact cancellation condition (row 10). Stages 2 and 3
        feed back through more than the 194 ohm plus 1/Gm at which a feedback zero can be real, so
        they keep the smallest spiral that the search takes, and that gap is listed in
@@ -97,11 +97,12 @@ Figures of the first circuit come from the same command on commit b087fb6, on th
      - Exact zero-pole cancellation leaves a pair with a damping of 0.5, 3.3 dB of peaking and
        30 % overshoot.
      - high
-     - Stage 1's exact value is 3.91 nH at tt. The damping rule lowers it by a factor of 0.91 to
-       3.55 nH, the largest factor in 0.01 steps at which the chain model's step overshoots by at
-       most 6.8 % at tt. The whole circuit peaks by 0 dB at every corner and its step overshoots by
-       1.14 % at most (ff_cold). Each pulse top carries a dip of 6 to 7 % after its first crest,
-       which moves the peak time at ss_cold_bcs (row 4).
+     - Stage 1's exact value is 3.91 nH at tt. The damping rule lowers it only while the whole
+       front end's step overshoots by more than 6.8 % at some corner. The chain model alone
+       overshoots by 9.8 % at the exact value, but the whole front end with the extracted core
+       overshoots by 3.56 % at worst (ff_cold), so the spiral is the exact 3.91 nH. The circuit
+       peaks by 0.47 dB at most (ff_cold). The first form of the rule, judged on the chain model,
+       gave 3.55 nH and a pulse-timing miss (doc/notes/damping-rule.md).
      - Peaking and pulse rows at every corner. The fitted poles and zeros in doc/inductors.md.
    * - 3
      - Each stage's input resistance loads the previous drain, so the planned gain split gives
@@ -109,22 +110,23 @@ Figures of the first circuit come from the same command on commit b087fb6, on th
      - high
      - The chain is sized on the whole front end at every corner of the configuration by
        tools/chain_search.py, with the drawn core's wiring and finger capacitance estimated. It
-       reaches 56.2 dBOhm at the worst locked corner (ss_hot) and 55.1 dBOhm at ff_hot_1v08.
+       reaches 56.3 dBOhm at the worst locked corner (ss_hot) and 55.2 dBOhm at ff_hot_1v08.
      - The chain model against ngspice at tt (test_ngspice_model_matches_at_tt). The
        transimpedance row at seven corners.
    * - 4
      - 1 dB of peaking gives about 1 dB of pulse error, and each stage's Q rises from tt to ff_cold.
      - high
-     - Peaking is 0 dB at every corner, and the pulse peak error is 0.24 dB at worst (ss_cold).
-       The peak-time row misses at ss_cold_bcs (467.5 ps), where the crest and the settled top
-       of the notched pulse top are equal within 0.1 % and the peak time of one amplitude jumps
-       from one to the other. That miss is listed in signoff/pending (doc/notes/pulse-top-notch.md).
+     - Peaking is 0.47 dB at most (ff_cold), and the pulse peak error is 0.39 dB at worst
+       (ss_cold_bcs). With stage 1's spiral at 3.55 nH the peak-time row missed at ss_cold_bcs
+       (467.5 ps, fd37bcd), where the first crest of the pulse top equalled its settled top. At
+       the exact 3.91 nH the crest stands clear of the settled top at every corner, and the row
+       reads 1.05 ps at worst (doc/notes/pulse-top-notch.md).
      - Pulse rows at every corner.
    * - 5
      - A standing sink current below four sigma of the chain offset lets one sample in five drive
        the main sink to zero and open the loop.
      - medium
-     - The chain offset referred to inp was measured again on the final chain: 18.8 uA sigma over
+     - The chain offset referred to inp was measured again on the final chain: 18.7 uA sigma over
        20 samples at tt. The main sink stands at 90.7 uA on average (4.8 sigma), and the loop
        testbench's ceiling case carries 100 uA of photocurrent, 20 uA of ambient plus four sigma.
      - Offset testbench over 20 samples (sink current 67 to 132 uA, no OTA output near a rail).
@@ -135,13 +137,13 @@ Figures of the first circuit come from the same command on commit b087fb6, on th
      - The main sink is degenerated with 360 ohm, and the loop testbench reports the least margin
        in the dark, with 20 uA of ambient light, at the ceiling, and over the output servo, both
        stage servos and the bias loop. The offset loop now crosses between 74 kHz (ss_hot, dark)
-       and 346 kHz (ff_cold, ceiling), so the plan's 50 kHz floor holds at every corner. Below it
+       and 348 kHz (ff_cold, ceiling), so the plan's 50 kHz floor holds at every corner. Below it
        the loop would follow an ambient step more slowly, never less stably. At the slowest
        crossing a step is removed with a time constant of about 2.2 us; a 20 uA step moves d3m by
        about 19 mV before that (the core's 59.4 dBOhm from inp to d3m at tt), which the buffer's
        AC coupling passes only as a slow common shift. That is a hand estimate; no testbench
        applies an ambient step.
-     - Offset loop phase margin row (57.0 degrees at worst, the bias loop at ff_cold; 63.7
+     - Offset loop phase margin row (57.0 degrees at worst, the bias loop at ff_cold; 63.5
        degrees for the offset loop itself, ff_cold ceiling). The plan's 200 kHz ceiling is
        missed at the fast corners and listed in signoff/pending (row 14).
    * - 7
@@ -161,8 +163,8 @@ Figures of the first circuit come from the same command on commit b087fb6, on th
      - The planted circuit fault aims at the loop testbench, whose faulted runs take about half a
        minute. A first choice that latched a servo took 20 minutes at ss_hot and was replaced
        (doc/notes/bias-startup-fault.md).
-     - The signoff run's log on fd37bcd: 162 s for the rows and 28 s for the planted fault on
-       8 cores.
+     - The log of `signoff run signoff/seitia.toml` on fd37bcd: 162 s for the rows and 28 s for
+       the planted fault on 8 cores.
    * - C1
      - The output servo is a second loop that no testbench opened, and a further pole could make
        the outputs oscillate while every row passes.
@@ -188,7 +190,8 @@ Figures of the first circuit come from the same command on commit b087fb6, on th
      - Each spiral is solved from the exact condition on the chain model: the stage's
        left-half-plane feedback zero meets the lowest real pole that it reaches, with the
        spiral's own parasitics set at every l. Equation 5.4 is printed beside it as the first
-       estimate (8.95 nH for stage 1 at tt, against 3.91 nH exact). The case held.
+       estimate (8.95 nH for stage 1 at tt, against 3.91 nH exact, which stage 1 uses). The case
+       held.
      - test_exact_condition_on_the_thesis_stage fits the stage to the tables' poles and finds
        1.69, 3.11 and 4.52 nH (within 10 %), with equation 5.4 at 4.98, 8.56 and 12.14 nH. The
        pole-zero fit to the ngspice response at every corner in doc/inductors.md.
@@ -196,7 +199,7 @@ Figures of the first circuit come from the same command on commit b087fb6, on th
      - With every spiral derived, the gain split of the first circuit is out of reach.
      - high
      - The chain model reports the largest transimpedance with every spiral derived at 4.4 GHz
-       (doc/inductors.md, 33.9 dBOhm at tt), and the chain search with every spiral derived
+       (doc/inductors.md, 32.7 dBOhm at tt), and the chain search with every spiral derived
        (`--derive all`) reached 40.3 dBOhm at its worst corner, ss_hot
        (`python3 tools/chain_search.py tools/heavy_feedback_sizing.json 15
        build/feasibility_all.json --derive all --locked --workers 6 --seed 1 --step 0.15` on
@@ -212,9 +215,9 @@ Figures of the first circuit come from the same command on commit b087fb6, on th
        cancel their corners. The stage devices are held at a density set by a constant-gm cell
        built from a copy of the stage device against an rppd like the loads. The chain search
        scores the least transimpedance over the corners, so tt lands where the worst corner
-       needs it (57.6 dBOhm). Two crossings where the first circuit missed
+       needs it (57.7 dBOhm). Two crossings where the first circuit missed
        (ff_hot_1v08, ss_cold_bcs) are corners of signoff/seitia.toml. The transimpedance spans
-       55.1 to 59.9 dBOhm over the seven corners, against 44.8 to 58.0 dBOhm in the first
+       55.2 to 60.0 dBOhm over the seven corners, against 44.8 to 58.0 dBOhm in the first
        circuit.
      - The transimpedance row at seven corners. doc/sensitivity.md (each family moved alone) and
        doc/crossings.md.
@@ -223,7 +226,7 @@ Figures of the first circuit come from the same command on commit b087fb6, on th
      - high
      - The bias is a constant-gm cell of a stage-device copy against an rppd, and two servos
        hold the bleeds at d1 and d2 so that each stage drain sits at that cell's density. The
-       noise is 1.72 uA at worst (ff_hot_1v08). Both servos are opened in the loop testbench
+       noise is 1.73 uA at worst (ff_hot_1v08). Both servos are opened in the loop testbench
        (83 degrees or more wherever they regulate) and start from 0 V in the startup testbench
        with the whole front end. The case held for the plan's bleed; the design uses the
        review's fix.
@@ -232,9 +235,9 @@ Figures of the first circuit come from the same command on commit b087fb6, on th
    * - 14
      - More gain brings more supply gain and a faster offset loop.
      - high
-     - The supply gain is -29.0 dB at worst (ss_cold, sample 2 of 10), which with 57.7 dBOhm
-       there is -86.7 dB(A/V) referred to the input, inside the -81.5 dB(A/V) budget at every
-       corner. The offset loop's crossing rose to 346 kHz at the ff_cold ceiling, with the
+     - The supply gain is -29.0 dB at worst (ss_cold, sample 2 of 10), which with 57.75 dBOhm
+       there is -86.8 dB(A/V) referred to the input, inside the -81.5 dB(A/V) budget at every
+       corner. The offset loop's crossing rose to 348 kHz at the ff_cold ceiling, with the
        low-pass 2.3 times above it. The OTA's degeneration has not been rescaled with the gain,
        so the plan's 50 to 200 kHz window and its factor of three are listed in signoff/pending.
        The case held.
@@ -245,7 +248,8 @@ Figures of the first circuit come from the same command on commit b087fb6, on th
      - The 10 fF loads on every net that leaves the core sit in seitia_open. Each chain runs along
        the axis from inp to d3, each stage's spiral pins sit beside it at the outer edge, and inp
        and f1 run between vss lines. The extracted coupling from d3m to inp is 0 fF. The extracted
-       core misses the bandwidth row (3.11 GHz at ss_hot), mostly not from wiring: the extraction
+       core misses the bandwidth row (3.59 GHz at ss_hot, 5.22 GHz on the schematic), mostly not
+       from wiring: the extraction
        writes each finger as a device of its own, and the kit's model gives a single finger more
        gate fringe than a many-finger instance. The case held, and its cost was larger than it
        predicted.

@@ -30,7 +30,7 @@ source-follower pair, with its own output servo, drives the next stage.
 
 ## Results
 
-Figures from `signoff run signoff/seitia.toml` on commit fd37bcd. Every row simulates the core (both
+Figures from `signoff run signoff/seitia.toml` on commit 1f7b9ee. Every row simulates the core (both
 chains and the bias) extracted from its drawn layout, with capacitance only, and the spirals, the
 offset loop, the buffer and the servos from their schematic netlists. The rows are judged at the
 five locked corners and at the two crossings that the configuration adds as corners (ff_hot_1v08 and
@@ -38,43 +38,41 @@ ss_cold_bcs). Worst means the worst corner, or the worst mismatch sample where t
 
 | Row | Limit | Worst | Where | Netlists | Status |
 |---|---|---|---|---|---|
-| Differential transimpedance at 100 MHz | at least 55 dBOhm | 55.12 dBOhm | ff_hot_1v08 | core extracted | met |
-| -3 dB bandwidth | at least 4 GHz | 3.11 GHz | ss_hot | core extracted | missed, pending |
-| Bandwidth ratio, spirals shorted | at least 1.5 | 2.16 | tt | core extracted | met |
-| Peaking | at most 2 dB | 0 dB | every corner | core extracted | met |
-| Input noise, 1 MHz to 4 GHz | at most 2 uA | 1.72 uA | ff_hot_1v08 | core extracted | met |
-| Supply to differential output, 1 MHz to 1 GHz | at most -20 dB | -28.98 dB | ss_cold, sample 2 of 10 | core extracted | met |
+| Differential transimpedance at 100 MHz | at least 55 dBOhm | 55.19 dBOhm | ff_hot_1v08 | core extracted | met |
+| -3 dB bandwidth | at least 4 GHz | 3.59 GHz | ss_hot | core extracted | missed, pending |
+| Bandwidth ratio, spirals shorted | at least 1.5 | 2.33 | tt | core extracted | met |
+| Peaking | at most 2 dB | 0.47 dB | ff_cold | core extracted | met |
+| Input noise, 1 MHz to 4 GHz | at most 2 uA | 1.73 uA | ff_hot_1v08 | core extracted | met |
+| Supply to differential output, 1 MHz to 1 GHz | at most -20 dB | -29.02 dB | ss_cold, sample 2 of 10 | core extracted | met |
 | Power | at most 20 mW | 19.32 mW | tt | core extracted | met |
 | Pulse peak error, 10 and 50 uA, typical | at most 1 dB | 0.19 dB | tt | core extracted | met |
-| Pulse peak time difference, typical | at most 50 ps | 0.55 ps | tt | core extracted | met |
-| Pulse peak error, every corner | at most 1 dB | 0.24 dB | ss_cold | core extracted | met |
-| Pulse peak time difference, every corner | at most 50 ps | 467.5 ps | ss_cold_bcs | core extracted | missed, pending |
+| Pulse peak time difference, typical | at most 50 ps | 0.18 ps | tt | core extracted | met |
+| Pulse peak error, every corner | at most 1 dB | 0.39 dB | ss_cold_bcs | core extracted | met |
+| Pulse peak time difference, every corner | at most 50 ps | 1.05 ps | ss_cold_bcs | core extracted | met |
 | Offset loop phase margin | at least 50 deg | 57.0 deg | ff_cold | core extracted | met |
 | Bias start-up ratio | at least 0.95 | 1.00 | every corner | core extracted | met |
 | Model bandwidth against transistors | at most 10 % | none | | | not built, pending |
 | Output offset after the loop (stretch) | at most 3 mV | 1.11 mV | tt, sample 19 of 20 | core extracted | met |
 | 100 uA pulse against linear (stretch) | at most 1 dB | 0.34 dB | tt | core extracted | met |
 
-That run ended in SIGNOFF FAIL, because the pulse timing miss was listed in signoff/pending only
-after it. `.ci/run` in a clean clone of commit 8d45da8, with the same circuits, gave the same figures
-and SIGNOFF OPEN, with every miss listed, in 3 min 44 s on 8 cores. Only SIGNOFF PASS is signed off.
+That run ended in SIGNOFF FAIL only because signoff/pending still listed the pulse timing row, which
+the run met; the row was removed in the next commit. Only SIGNOFF PASS is signed off.
 
-On the schematic, with no extraction, the same circuit gives 6.00 GHz at tt, 5.31 GHz at ss_cold
-and 4.87 GHz at ss_hot (`signoff sim signoff/seitia.toml ac --corner CORNER --schematic` on the circuits of
-commit 060fefe), so the schematic meets the bandwidth row at the three corners run, which include
-the two slowest. The loss comes mostly
-from the extraction's per-finger gate fringe (see Layout). The bandwidth miss stands after three
-recorded attempts (doc/notes/chain-gain-bandwidth.md). The pulse timing miss comes from a dip in the
-pulse top that makes the peak time of one amplitude jump by about 470 ps
-(doc/notes/pulse-top-notch.md).
+On the schematic, with no extraction, the same circuit gives 6.06 GHz at tt, 5.52 GHz at ss_cold
+and 5.22 GHz at ss_hot (`signoff sim signoff/seitia.toml ac --corner CORNER --schematic` on commit
+1f7b9ee), so the schematic meets the bandwidth row at the three corners run, which include the two
+slowest. The loss at ss_hot comes mostly from the extraction's per-finger gate fringe (see Layout),
+and the miss stands after three recorded attempts (doc/notes/chain-gain-bandwidth.md). The pulse
+timing row missed at ss_cold_bcs while stage 1's spiral sat below its exact value, where the first
+crest of the pulse top equalled its settled top (doc/notes/pulse-top-notch.md).
 
 `signoff run signoff/seitia_core.toml`, which judges the drawn core alone, ends in SIGNOFF PASS on
 the same commit (section Layout).
 
 The third crossing, ff_cold_wcs (fast transistors, 1.32 V, -40 C, slow passives), is not a corner
 of the configuration. There the ac, startup and loop testbenches meet every row that they print:
-61.99 dBOhm, 4.13 GHz, no peaking, a start-up ratio of 1 and 60.7 degrees (`make crossings` on
-commit 540e3db, doc/crossings.md). The noise, supply and pulse testbenches were not run there.
+62.05 dBOhm, 4.60 GHz, no peaking, a start-up ratio of 1 and 60.7 degrees (`make crossings` on
+commit eca0f53, doc/crossings.md). The noise, supply and pulse testbenches were not run there.
 
 ## Getting started
 
@@ -150,7 +148,7 @@ These differ from the plan's block table, each for a reason found in simulation:
 
 | Stage | Gain device | Load | Feedback (rsil + rppd) | Spiral | Bleed (sg13_lv_pmos) |
 |---|---|---|---|---|---|
-| 1 | 193.32 um / 0.13 um, 78 fingers | 348 ohm rppd | 152 ohm | 3.55 nH | 137.5 um / 0.13 um, 28 fingers |
+| 1 | 193.32 um / 0.13 um, 78 fingers | 348 ohm rppd | 152 ohm | 3.91 nH | 137.5 um / 0.13 um, 28 fingers |
 | 2 | 120.29 um / 0.13 um, 48 fingers | 238 ohm rppd | 827 ohm | 0.30 nH | 53 um / 0.13 um, 10 fingers |
 | 3 | 46.79 um / 0.13 um, 18 fingers | 378 ohm rppd | 2.42 kohm | 0.30 nH | none |
 
@@ -165,8 +163,12 @@ reaches, with the spiral's own Cox, Rsi, Csi, Cs and Rs set at every l: 3.91 nH 
 pole at 4.91 GHz. Equation 5.4 of Ghasemi, "Analysis and Design of Wideband CMOS Transimpedance
 Amplifiers Using Inductive Feedback", chapter 5, gives 8.95 nH for the same stage and is printed
 beside it as a first estimate. The damping rule then lowers the exact value by the largest factor in
-0.01 steps at which the chain model's step response at tt overshoots by at most 6.8 %, the overshoot
-of a lone pair with a damping of 0.65. That factor is 0.91, so the spiral is 3.55 nH. Stages 2 and 3
+0.01 steps at which the whole front end's step overshoots by at most 6.8 %, the overshoot of a lone
+pair with a damping of 0.65, at every corner of the configuration. `make inductors` runs the pulse
+testbench with signoff on a copy of the project for that. At the exact value the step overshoots by
+3.56 % at worst (ff_cold), so the factor is 1 and the spiral is 3.91 nH. The chain model's own step
+overshoots by 9.8 % with the same spiral, because it holds neither the buffer and loops around the
+chain nor the extracted core's capacitance (doc/notes/damping-rule.md). Stages 2 and 3
 feed back through more than 194 ohm plus 1/Gm, where the feedback zero of a spiral with the model's
 Cs is a complex pair that meets no real pole, so they have no derived value and keep 0.30 nH, the
 smallest spiral that the search takes. Every spiral is at most 5 nH, and the chain model agrees with
@@ -193,7 +195,7 @@ then rests with its output near vdd.
 
 ### Headroom and output level
 
-From the ac testbench's operating point at each corner, in the fd37bcd run. Each bleed runs from vdd
+From the ac testbench's operating point at each corner, in the 1f7b9ee run. Each bleed runs from vdd
 to its drain beside the load, so its source-drain voltage is the load's drop. The servo output (vb1,
 vb2) must stay clear of both rails, and the next stage sees the outputs' common mode.
 
@@ -214,52 +216,55 @@ over that whole range. An NMOS input with its source at vss would be cut off at 
 
 ### Figures per corner
 
-From the fd37bcd run, core extracted.
+From the 1f7b9ee run, core extracted.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | ff_hot_1v08 | ss_cold_bcs |
 |---|---|---|---|---|---|---|---|
-| Transimpedance (dBOhm) | 57.65 | 57.70 | 56.21 | 59.90 | 57.82 | 55.12 | 55.83 |
-| Bandwidth (GHz) | 4.80 | 3.69 | 3.11 | 5.90 | 5.59 | 5.48 | 5.84 |
-| Peaking (dB) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| Input noise (uA) | 1.39 | 1.22 | 1.55 | 1.28 | 1.62 | 1.72 | 1.39 |
+| Transimpedance (dBOhm) | 57.71 | 57.75 | 56.27 | 59.96 | 57.88 | 55.19 | 55.90 |
+| Bandwidth (GHz) | 5.09 | 4.30 | 3.59 | 5.93 | 5.69 | 5.60 | 5.89 |
+| Peaking (dB) | 0 | 0 | 0 | 0.47 | 0 | 0 | 0.30 |
+| Input noise (uA) | 1.41 | 1.23 | 1.56 | 1.30 | 1.63 | 1.73 | 1.40 |
 | Supply gain, worst of 10 samples (dB) | -31.3 | -29.0 | -31.7 | -29.9 | -33.0 | not run | not run |
-| Pulse peak error (dB) | 0.19 | 0.24 | 0.17 | 0.05 | 0.05 | 0.12 | 0.17 |
-| Pulse peak time difference (ps) | 0.55 | 0.46 | 0.28 | 1.25 | 0.05 | 0.32 | 467.5 |
-| Step overshoot (%) | 0.55 | 0.34 | 0.47 | 1.14 | 0.98 | 0.98 | 0.70 |
-| Pulse tail 300 ps after the input's fall (% of peak) | 1.62 | 2.31 | 2.70 | 0.52 | 0.90 | 1.02 | 0.63 |
-| Least loop phase margin (deg) | 65.6 | 65.4 | 80.8 | 57.0 | 67.3 | 74.5 | 67.8 |
-| Offset loop crossing, dark to ceiling (kHz) | 140 to 179 | 89 to 117 | 74 to 101 | 283 to 346 | 232 to 292 | 165 to 212 | 164 to 209 |
+| Pulse peak error (dB) | 0.19 | 0.24 | 0.17 | 0.26 | 0.12 | 0.16 | 0.39 |
+| Pulse peak time difference (ps) | 0.18 | 0.23 | 0.18 | 0.90 | 0.91 | 1.05 | 1.05 |
+| Step overshoot (%) | 0.55 | 0.34 | 0.47 | 3.59 | 1.76 | 1.38 | 3.04 |
+| Pulse tail 300 ps after the input's fall (% of peak) | 1.76 | 2.59 | 3.03 | 0.32 | 0.84 | 1.04 | 0.47 |
+| Least loop phase margin (deg) | 65.6 | 65.4 | 80.7 | 57.0 | 67.3 | 74.5 | 67.8 |
+| Offset loop crossing, dark to ceiling (kHz) | 141 to 180 | 90 to 118 | 75 to 102 | 285 to 348 | 234 to 294 | 166 to 214 | 165 to 211 |
 
 Power is 19.32 mW at tt. The supply row is judged at the five locked corners only. Referred to the
-input, its worst sample is -86.7 dB(A/V) (ss_cold, -29.0 dB over 57.7 dBOhm), and every locked
-corner is at -86.7 dB(A/V) or better.
+input, its worst sample is -86.8 dB(A/V) (ss_cold, -29.0 dB over 57.75 dBOhm), and every locked
+corner is at -86.8 dB(A/V) or better.
 
 The least loop margin is taken over the offset loop in the dark, with 20 uA of ambient light and at
 its ceiling (100 uA), the output servo, both stage servos where they regulate, and the bias loop. The
-least is the bias loop's at every corner but ss_hot, and the offset loop alone keeps 63.7 degrees
-or more. The offset loop crosses between 74 kHz and 346 kHz, above the plan's 200 kHz at the fast
+least is the bias loop's at every corner but ss_hot, and the offset loop alone keeps 63.5 degrees
+or more. The offset loop crosses between 75 kHz and 348 kHz, above the plan's 200 kHz at the fast
 corners, and its low-pass sits 2.3 times above the crossing at ff_cold, against the plan's three
 (listed in signoff/pending; doc/notes/offset-loop-ota.md).
 
 ### Pulse response
 
 ![Pulse response at tt](doc/plots/pulse_tt.png)
-![Pulse response at ss_cold_bcs](doc/plots/pulse_ss_cold_bcs.png)
+![Pulse response at ff_cold](doc/plots/pulse_ff_cold.png)
 
 The peak time is the centre of the span around the largest sample in which the output stays within
 5 % of its peak, which is the peak itself on a sharp response and the middle of a settled top
-(doc/notes/pulse-peak-plateau.md). At five of the seven corners the top dips to 0.93 to 0.94 of its
-peak 20 to 80 ps after its first crest and creeps back over about 250 ps. At ss_cold_bcs the crest
-and the settled top are equal within 0.1 %, and the peak time of the 10 uA and 50 uA pulses falls on
-different ones (lower plot).
+(doc/notes/pulse-peak-plateau.md). The top rises to a first crest, dips to 0.90 to 0.94 of the peak
+about 80 ps later and creeps back to its settled value over about 250 ps. At tt and the slow corners
+the crest stays 2.7 % or more below the settled top, and at the fast corners and ss_cold_bcs it
+stands 0.4 % or more above it (lower plot), for both amplitudes, so both peak times fall on the same
+part of the top. Between those corners the crest crosses the settled top, and a flat-topped pulse can
+then give peak times up to about 470 ps apart by this measure while the two responses still overlay
+within 1 % (doc/notes/pulse-top-notch.md).
 
-Each falling edge leaves a tail. 300 ps after the input's fall ends, the output still carries 0.5 %
-to 2.7 % of the peak (2.7 % at ss_hot), and 600 ps after it the output is within 0.11 % of its
+Each falling edge leaves a tail. 300 ps after the input's fall ends, the output still carries 0.3 %
+to 3.0 % of the peak (3.0 % at ss_hot), and 600 ps after it the output is within 0.12 % of its
 baseline at every corner (the pulse testbench's tail_300ps_pct and tail_600ps_pct). A second return
-that arrives within about 300 ps of a first therefore lands on up to 2.7 % of the first one's
-height, and one that arrives 600 ps or more later does not. The tail comes from the spirals' port
-shunts, Rsi in series with Cox, whose time constant is about 100 ps. In a hand ngspice run with each
-spiral's Rsi shorted, made while the tail was traced and not kept, the tail was gone.
+that arrives within about 300 ps of a first therefore lands on up to 3 % of the first one's height,
+and one that arrives 600 ps or more later does not. The tail comes from the spirals' port shunts, Rsi
+in series with Cox, whose time constant is about 100 ps. In a hand ngspice run with each spiral's Rsi
+shorted, made while the tail was traced and not kept, the tail was gone.
 
 ![Transimpedance at tt](doc/plots/ac_tt.png)
 ![Transimpedance at ss_hot](doc/plots/ac_ss_hot.png)
@@ -314,14 +319,14 @@ signoff/seitia_core.toml judges the core alone at tt, ss_cold and ff_hot. Its on
 benches/core.sp, is the main chain's transimpedance from inp to d3m at 100 MHz with the whole front
 end around the core. Its planted fault (tests/faults/core_link_via.patch) stops the Metal2 drop from
 each drain link 0.6 um short of the next gate, which LVS must catch. `signoff run
-signoff/seitia_core.toml` on commit fd37bcd gave SIGNOFF PASS:
+signoff/seitia_core.toml` on commit 1f7b9ee gave SIGNOFF PASS:
 
 | Check | Result |
 |---|---|
 | DRC (kit deck; density and antenna rules not run) | no violation |
 | LVS | match, shorted dummies dropped |
 | Extraction | capacitance only |
-| Main chain transimpedance, at least 57 dBOhm | 59.32 dBOhm worst, at ss_cold (59.40 at tt) |
+| Main chain transimpedance, at least 57 dBOhm | 59.38 dBOhm worst, at ss_cold (59.46 at tt) |
 | Planted fault link_via | caught by LVS |
 | Area | 15,729 um2 (263.2 um by 59.8 um) |
 
@@ -361,7 +366,7 @@ fingers, as extracted, had 77 fF of gate-drain capacitance against 65 fF as the 
 instance of 64 fingers. The chain search carries this as extra capacitance per um of device width: 0.205 fF/um from gate to
 drain and 0.19 fF/um from gate to source for the NMOS gain devices, and 0.095 fF/um from gate to
 drain for the PMOS bleeds. The bandwidth still falls from
-4.87 GHz on the schematic to 3.11 GHz extracted at ss_hot.
+5.22 GHz on the schematic to 3.59 GHz extracted at ss_hot.
 
 ## Testbenches
 
@@ -409,10 +414,8 @@ tt, ss_cold, ss_hot and ff_cold (doc/notes/bias-startup-fault.md).
 signoff/pending lists every row that is missed and every part not built yet, each with its reason.
 In short:
 
-- The bandwidth misses 4 GHz at ss_hot (3.11 GHz) and ss_cold (3.69 GHz) on the extracted core, after
-  three recorded attempts (doc/notes/chain-gain-bandwidth.md).
-- The pulse peak time difference misses at ss_cold_bcs (467.5 ps), where the notched pulse top makes
-  one amplitude's peak time jump (doc/notes/pulse-top-notch.md). No design attempt has been made on it.
+- The bandwidth misses 4 GHz at ss_hot (3.59 GHz) on the extracted core, after three recorded
+  attempts (doc/notes/chain-gain-bandwidth.md).
 - The Verilog-A model, its model bench and row, and its planted fault are not built.
 - Stages 2 and 3 have no spiral that the cancellation condition can give at their light feedback.
 - The offset loop's crossing leaves the plan's 50 to 200 kHz window at the fast corners, and its

@@ -50,13 +50,16 @@ Two limits of the technique then bound what any sizing could reach.
    4.2 GHz, where the noise then rose to 2.4 uA. The sizing was chosen at the 55.6 dBOhm floor
    (`--floor 55.6`) and drawn again. `signoff run signoff/seitia.toml` on commit fd37bcd, with the
    core extracted, gave 55.1 dBOhm at worst (ff_hot_1v08), 1.72 uA, -29.0 dB and 19.3 mW, and a
-   bandwidth of 3.11 GHz at ss_hot, 3.69 GHz at ss_cold and 4.80 GHz at tt. The figures per corner
+   bandwidth of 3.11 GHz at ss_hot, 3.69 GHz at ss_cold and 4.80 GHz at tt. With the damping rule
+   then judged on the whole front end (damping-rule.md), stage 1's spiral went from 3.55 nH to its
+   exact 3.91 nH, and the same command on commit 1f7b9ee gave 55.2 dBOhm at worst (ff_hot_1v08),
+   1.73 uA, and 3.59 GHz at ss_hot, 4.30 GHz at ss_cold and 5.09 GHz at tt. The figures per corner
    are in the README.
 
 ## Open
 
 Attempt 3 keeps the transimpedance and noise rows met and leaves the bandwidth row short on the
-extracted core. That row stays in signoff/pending with its best figure. The analysis above is why a
+extracted core at ss_hot alone. That row stays in signoff/pending with its best figure. The analysis above is why a
 fourth resizing of this topology cannot close it: at the bandwidth limit the chain's
 gain-bandwidth product is set by the stage devices' extracted gate capacitance, and the only stages
 whose spirals can cancel a pole are ones with heavy feedback and little gain.
