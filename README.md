@@ -108,7 +108,12 @@ deck. doc/sensitivity-first-circuit.md keeps the sensitivity page of the first c
 e4896e4), against which the redesign was made.
 
 CI (.ci/run) runs `make test` and `make layout`, then `signoff run` on every configuration in
-signoff/, prints signoff/pending and fails on SIGNOFF FAIL or ERROR.
+signoff/, prints signoff/pending and fails on SIGNOFF FAIL or ERROR. signoff prints the two stretch
+rows as "met on the schematic", yet their runs simulate the extracted core like every other row;
+that wording stands in signoff/pending as a tool row, and .ci/run checks each of those runs' cells
+for the extracted core instead. On a clean clone of commit 56ff785, .ci/run passed in 235 s:
+SIGNOFF OPEN for seitia (the bandwidth row and the unbuilt model row, both pending) and SIGNOFF PASS
+for seitia_core.
 
 ## Blocks
 
