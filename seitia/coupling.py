@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+from seitia.opread import SCALE, logical_lines
+
 SUPPLIES = ("vss", "vdd")
 SIGNAL_NETS = ("inp", "d1m", "d2m", "d3m", "f1m", "f2m", "f3m", "inr", "d1r", "d2r", "d3r", "f1r", "f2r", "f3r")
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
@@ -15,28 +16,18 @@ FIT_TERMS = ("nmos_drain", "pmos_drain", "gate", "net")
 
 
 def value(text):
-    """A SPICE number such as 2.6e-15, 2.6f or 2.6fF."""
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumk]?)[a-z]*", text.lower())
+    """A SPICE number such as 2.6e-15, 2.6f or 2.6fF. Letters after the number must start with a scale,
+    so a garbled 3q fails rather than reading as 3."""
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[tgkmunpfa]?)[a-z]*", text.lower())
     if not match or (match[2] == "" and len(match[0]) > len(match[1])):
         raise ValueError(f"{text} is no SPICE number")
-    return float(match[1]) * (1e6 if match[2] == "meg" else SUFFIXES.get(match[2], 1))
-
-
-def _lines(text):
-    lines = []
-    for line in text.splitlines():
-        line = line.split("$")[0].strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    return lines
+    return float(match[1]) * SCALE.get(match[2], 1)
 
 
 def read_capacitors(text):
     """Every capacitor element as (node, node, farads), and every net that any element names."""
     capacitors, nets = [], set()
-    for line in _lines(text):
+    for line in logical_lines(text):
         words = line.split()
         if words[0].lower() == ".subckt":
             nets.update(word.lower() for word in words[2:] if "=" not in word)
@@ -51,7 +42,7 @@ def read_capacitors(text):
 def read_transistors(text):
     """Every MOS instance as (drain, gate, source, model, width in um)."""
     transistors = []
-    for line in _lines(text):
+    for line in logical_lines(text):
         words = line.split()
         models = [word.lower() for word in words if word.lower() in (NMOS, PMOS)]
         if words[0][0] not in "Xx" or not models:
@@ -80,7 +71,7 @@ def coupling(text, first, second):
 
 def ports(text):
     """The port names of the first subcircuit."""
-    for line in _lines(text):
+    for line in logical_lines(text):
         words = line.split()
         if words[0].lower() == ".subckt":
             return [word.lower() for word in words[2:] if "=" not in word]
