@@ -20,5 +20,5 @@ Commit c013af7 raised every break inductor to 1e12 H, which holds the break open
 every OTA output. The 1 F cap from the gate to the test source stays. In
 `signoff run signoff/seitia.toml` on commit 1f7b9ee, the loop row reads 57.0 degrees at worst
 (ff_cold), with every margin read across the 1e12 H break. Commit c279216 also made the row fail
-when an active stage servo reads less than unity loop gain at 1 Hz, where before that servo gave no
-margin and dropped out of the row unnoticed.
+when an active stage servo reads less than unity loop gain at 1 Hz, because such a servo has no
+crossing at which to read a margin.
