@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from seitia import measure, model_fit
+from seitia import measure, model_fit, opread
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL_SOURCE = ROOT / "model" / "seitia_model.va"
@@ -122,15 +122,16 @@ def top_level(root=ROOT):
 
 def ngspice(folder, deck):
     """Run one deck in folder and return its log."""
-    log = folder / (Path(deck).stem + ".log")
     try:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired as error:
         raise BenchError(f"{deck} ran past {TIMEOUT_S} s") from error
-    log.write_text(result.stdout + result.stderr)
     text = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE) or "Transient op finished" in text:
-        raise BenchError(f"{deck} failed, see {log}")
+    (folder / (Path(deck).stem + ".log")).write_text(text)
+    try:
+        opread.check_log(text, result.returncode, deck)
+    except opread.SimulationError as error:
+        raise BenchError(str(error)) from error
     return text
 
 
