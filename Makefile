@@ -5,8 +5,13 @@ CONFIG := signoff/seitia.toml
 RUNS := build/signoff
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MODEL_RUNS := $(RUNS)/seitia.sim.model/spec/model
+STAMP := $(RUNS)/seitia.commit
+COMMIT = $(shell git rev-parse --short HEAD)
+TREE = $(shell test -z "$$(git status --porcelain --untracked-files=no)" && echo clean || echo changed)
 
-.PHONY: all deps pulse test inductors sensitivity crossings layout layout-png coupling wiring-fit signoff clean
+.PHONY: all deps pulse test inductors sensitivity crossings layout layout-png coupling wiring-fit signoff \
+	model pulse-train aggressor replica plots datasheet clean
 
 all: pulse
 
@@ -54,9 +59,41 @@ coupling: layout
 wiring-fit: deps
 	$(PYTHON) tools/wiring_fit.py --report build/wiring_fit/report.txt
 
+# Sign off both configurations, stamping the commit that the run was made on
 signoff: deps layout
+	mkdir -p $(RUNS)
+	echo "$(COMMIT) $(TREE)" > $(STAMP)
 	signoff run $(CONFIG)
 	signoff run signoff/seitia_core.toml
+
+# Fit the model at every corner
+model: deps layout
+	signoff sim $(CONFIG) model
+
+# Run the long records on the model fitted at every corner
+pulse-train: model
+	$(PYTHON) -m seitia.records pulse-train --runs $(MODEL_RUNS) --out-md doc/pulse-train.md \
+		--out-png doc/plots/pulse_train.png --label "model fitted by signoff sim model on $(COMMIT) ($(TREE))"
+
+aggressor: model
+	$(PYTHON) -m seitia.records aggressor --runs $(MODEL_RUNS) --out-md doc/aggressor.md \
+		--out-png doc/plots/aggressor.png --label "model fitted by signoff sim model on $(COMMIT) ($(TREE))"
+
+# Measure the replica chain's share of current and noise on the schematic at tt
+replica: deps
+	$(PYTHON) -m seitia.replica --corner tt --folder build/replica --out build/replica/replica.json
+
+# Draw the datasheet's plots from the last make signoff
+plots: deps
+	test -f $(STAMP)
+	$(PYTHON) -m seitia.plots ac-corners $(RUNS)/seitia/spec doc/plots/ac_corners.png "core extracted, signoff run on $$(cut -d' ' -f1 $(STAMP))"
+	$(PYTHON) -m seitia.plots noise-corners $(RUNS)/seitia/spec doc/plots/noise_corners.png "core extracted, signoff run on $$(cut -d' ' -f1 $(STAMP))"
+	$(PYTHON) -m seitia.plots supply-samples $(RUNS)/seitia/spec doc/plots/supply_samples.png "core extracted, signoff run on $$(cut -d' ' -f1 $(STAMP))"
+	$(PYTHON) -m seitia.plots pulse $(RUNS)/seitia/spec/pulse/tt doc/plots/pulse_tt.png "core extracted, signoff run on $$(cut -d' ' -f1 $(STAMP))"
+
+# Write doc/datasheet.md from the last make signoff
+datasheet: replica plots
+	$(PYTHON) -m seitia.datasheet --out doc/datasheet.md
 
 clean:
 	rm -rf build

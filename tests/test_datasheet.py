@@ -1,0 +1,89 @@
+"""Tests of the datasheet's readers"""
+
+import pytest
+
+from seitia import datasheet
+
+GAIN = datasheet.Row("transimpedance", "ac.zt_dbohm", "Transimpedance", "dBOhm", low=55)
+NOISE = datasheet.Row("input_noise", "noise.in_rms_ua", "Input noise", "uA", high=2)
+
+
+def test_worst_of_a_minimum_found_first_or_last():
+    assert GAIN.worst([("tt", 57.7), ("ss_hot", 56.3), ("ff_hot", 55.2)]) == ("ff_hot", 55.2)
+    assert GAIN.worst([("ff_hot", 55.2), ("ss_hot", 56.3), ("tt", 57.7)]) == ("ff_hot", 55.2)
+
+
+def test_worst_of_a_maximum_found_first_or_last():
+    assert NOISE.worst([("tt", 1.4), ("ff_hot", 1.7)]) == ("ff_hot", 1.7)
+    assert NOISE.worst([("ff_hot", 1.7), ("tt", 1.4)]) == ("ff_hot", 1.7)
+
+
+def test_limits_judge_both_sides():
+    assert GAIN.meets(55.0) and not GAIN.meets(54.99)
+    assert NOISE.meets(2.0) and not NOISE.meets(2.01)
+
+
+def test_values_read_by_row(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ntransimpedance,tt,57.7,dBOhm,schematic\n"
+                    "supply_rejection,ss_cold sample 2,-29.0,dB,schematic\n")
+    values = datasheet.read_values(path)
+    assert values == {"transimpedance": [("tt", 57.7)], "supply_rejection": [("ss_cold sample 2", -29.0)]}
+
+
+@pytest.mark.parametrize("text", ["", "row,where,value,unit,netlist\n", "row,where,value,unit,netlist\ntransimpedance,tt,high,dBOhm,x\n",
+                                  "row,where,value,unit,netlist\ntransimpedance,tt,nan,dBOhm,x\n"])
+def test_garbled_values_fail(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(path)
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+def test_stamp_of_a_changed_tree_fails(tmp_path):
+    path = tmp_path / "stamp"
+    path.write_text("1f7b9ee clean\n")
+    assert datasheet.read_stamp(path) == "1f7b9ee"
+    path.write_text("1f7b9ee changed\n")
+    with pytest.raises(datasheet.DatasheetError, match="uncommitted"):
+        datasheet.read_stamp(path)
+    path.write_text("garbage\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_stamp(path)
+
+
+def test_source_follows_the_cells_of_the_run(tmp_path):
+    extracted = tmp_path / "ac" / "tt"
+    extracted.mkdir(parents=True)
+    (extracted / "cells.spice").write_text("* The cells of bench ac\n* seitia_core, extracted by Magic\n")
+    plain = tmp_path / "supply" / "tt_sample_3"
+    plain.mkdir(parents=True)
+    (plain / "cells.spice").write_text("* The cells of bench supply\n.subckt seitia_core inp\n")
+    assert datasheet.source(tmp_path, "ac", "tt") == "extracted core"
+    assert datasheet.source(tmp_path, "supply", "tt sample 3") == "schematic"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.source(tmp_path, "noise", "tt")
+
+
+def test_run_log_figures(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("load1_v = 0.60\nout_cm_v = 0.53\n")
+    assert datasheet.read_figures(log, ("load1_v", "out_cm_v")) == {"load1_v": 0.60, "out_cm_v": 0.53}
+    with pytest.raises(datasheet.DatasheetError, match="vb1_v"):
+        datasheet.read_figures(log, ("load1_v", "vb1_v"))
+
+
+def test_model_parameters_read_from_the_model():
+    names = [name for name, _ in datasheet.model_parameters()]
+    assert names[:3] == ["vin", "rin", "zt"]
+    assert "ks" in names and "in_white" in names
+
+
+def test_six_spirals_read_from_the_top_level():
+    found = dict(datasheet.spirals())
+    assert found["XL1m"] == found["XL1r"] == "3.91n"
