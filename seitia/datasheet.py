@@ -248,6 +248,23 @@ def headroom_table(spec, order, every):
     return table(header, body)
 
 
+def extras_table(spec, order):
+    """Figures that the pulse and loop testbenches print beside their rows."""
+    names = ("Step overshoot (%)", "Tail 300 ps after the fall (% of peak)", "Tail 600 ps after the fall (% of peak)",
+             "Offset loop crossing, dark to ceiling (kHz)", "Least loop phase margin (deg)")
+    columns = []
+    for corner in order:
+        pulse = read_figures(run_folder(spec, "pulse", corner) / "post.log",
+                             ("overshoot_pct", "tail_300ps_pct", "tail_600ps_pct"))
+        loop = read_figures(run_folder(spec, "loop", corner) / "run.log",
+                            ("ugf_dark_hz", "ugf_ceiling_hz", "phase_margin_deg"))
+        columns.append([f"{pulse['overshoot_pct']:.2f}", f"{pulse['tail_300ps_pct']:.2f}", f"{pulse['tail_600ps_pct']:.3f}",
+                        f"{loop['ugf_dark_hz'] / 1e3:.0f} to {loop['ugf_ceiling_hz'] / 1e3:.0f}",
+                        f"{loop['phase_margin_deg']:.1f}"])
+    body = [[name] + [column[k] for column in columns] for k, name in enumerate(names)]
+    return table(["Figure"] + list(order), body)
+
+
 def fits(spec, order):
     return {corner: read_json(run_folder(spec, "model", corner) / "fit.json") for corner in order}
 
@@ -325,6 +342,7 @@ def build(spec=SPEC, stamp=STAMP, replica_path=REPLICA, root=ROOT):
         "commit": commit,
         "rows_table": rows_table(rows, values, pending, root / spec),
         "corners_table": corners_table(rows, values, order),
+        "extras_table": extras_table(root / spec, order),
         "headroom_table": headroom_table(root / spec, order, every),
         "poles_table": poles_table(fitted, order),
         "agreement_table": agreement_table(fitted, order),
