@@ -89,6 +89,7 @@ plots: deps
 	$(PYTHON) -m seitia.plots ac-corners $(RUNS)/seitia/spec doc/plots/ac_corners.png "core extracted, signoff run on $$(cut -d' ' -f1 $(STAMP))"
 	$(PYTHON) -m seitia.plots noise-corners $(RUNS)/seitia/spec doc/plots/noise_corners.png "core extracted, signoff run on $$(cut -d' ' -f1 $(STAMP))"
 	$(PYTHON) -m seitia.plots supply-samples $(RUNS)/seitia/spec doc/plots/supply_samples.png "core extracted, signoff run on $$(cut -d' ' -f1 $(STAMP))"
+	$(PYTHON) -m seitia.plots model-fit $(RUNS)/seitia/spec doc/plots/model_fit.png "core extracted, signoff run on $$(cut -d' ' -f1 $(STAMP))"
 	$(PYTHON) -m seitia.plots pulse $(RUNS)/seitia/spec/pulse/tt doc/plots/pulse_tt.png "core extracted, signoff run on $$(cut -d' ' -f1 $(STAMP))"
 	$(PYTHON) -m seitia.plots pulse $(RUNS)/seitia/spec/pulse/ff_cold doc/plots/pulse_ff_cold.png "core extracted, signoff run on $$(cut -d' ' -f1 $(STAMP))"
 

@@ -219,11 +219,12 @@ class Derivation:
 def derive_inductances(topology, run, facings=None, scales=None, ceiling=CEILING_H, estimates=True, overshoot=None):
     """Exact value of each stage, then one damping factor on every derived spiral.
 
-    Each exact value is found with the other spirals at their seitia.sp values. A stage whose
-    exact value lies above the spiral limit, or that has none below the ceiling, gets no derived
-    spiral and keeps its seitia.sp spiral. The factor starts at 1 and falls in steps until the
-    step response overshoots by at most OVERSHOOT_LIMIT_PCT, the overshoot of a lone pair with a
-    damping ratio of DAMPING_TARGET. The response is judged rather than the pair, because the
+    Each exact value is found with the other spirals at their seitia.sp values. A stage that has
+    no exact value below the ceiling gets no derived spiral and keeps its seitia.sp spiral. The
+    factor starts at 1 and falls in steps until every derived spiral lies within the spiral limit
+    and the step response overshoots by at most OVERSHOOT_LIMIT_PCT, the overshoot of a lone pair
+    with a damping ratio of DAMPING_TARGET. The limit bounds the spiral that is built, so it is
+    applied to the damped value. The response is judged rather than the pair, because the
     feedback zero sits beside the remaining pair and flattens it. overshoot, given the spirals,
     returns the overshoot in per cent; without it the chain model's own step at tt is judged.
     """
@@ -231,7 +232,7 @@ def derive_inductances(topology, run, facings=None, scales=None, ceiling=CEILING
     count = len(topology.stages)
     exacts = [exact_value(topology, run, k, used, facings, scales, ceiling) for k in range(count)]
     guesses = [estimate_value(topology, run, k, used, facings, scales, ceiling) if estimates else None for k in range(count)]
-    bases = [e.inductance if e is not None and e.inductance <= SPIRAL_LIMIT_H else None for e in exacts]
+    bases = [e.inductance if e is not None else None for e in exacts]
 
     def inductances(factor):
         return [base * factor if base is not None else spiral for base, spiral in zip(bases, used)]
@@ -240,12 +241,17 @@ def derive_inductances(topology, run, facings=None, scales=None, ceiling=CEILING
         def overshoot(spirals):
             return step_overshoot_pct(topology, run, spirals, facings, scales)
 
-    # Lower the factor until the step settles within the overshoot limit
+    def within(factor):
+        return all(base is None or base * factor <= SPIRAL_LIMIT_H * (1 + 1e-9) for base in bases)
+
+    # Lower the factor until every spiral fits and the step settles within the overshoot limit
     steps = 0
+    while steps < FACTOR_STEPS and not within(1 - FACTOR_STEP * steps):
+        steps += 1
     while steps < FACTOR_STEPS and overshoot(inductances(1 - FACTOR_STEP * steps)) > OVERSHOOT_LIMIT_PCT:
         steps += 1
     factor = round(1 - FACTOR_STEP * steps, 6)
-    settled = overshoot(inductances(factor)) <= OVERSHOOT_LIMIT_PCT
+    settled = within(factor) and overshoot(inductances(factor)) <= OVERSHOOT_LIMIT_PCT
 
     pairs = chain_pairs(topology, run, inductances(factor), facings, scales)
     derivations = []

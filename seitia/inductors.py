@@ -10,6 +10,7 @@ import tempfile
 import numpy as np
 
 from seitia import fitting, front_end, gain_search, measure
+from seitia.core_loads import load_chain
 from seitia.chain_deck import PROBE_TOLERANCE, simulate_corner
 from seitia.chain_model import (chain_pairs, compare_facings, derive_inductances, final_inductances, largest_difference_db,
                                 spiral_failures, step_overshoot_pct, transimpedance, used_inductances)
@@ -70,6 +71,12 @@ def main(argv=None):
             # Copy the circuits so that an edit during the run cannot mix two versions
             circuits = pathlib.Path(folder) / "circuits"
             shutil.copytree(CIRCUITS, circuits)
+
+            # Load the chain as the signed-off front end loads it
+            # seitia_open's wire loads and the drawn core's extracted wiring and finger fringe sit
+            # outside seitia_chain.sp, so the copy carries them as parts of the chain.
+            loads = load_chain(circuits)
+            progress(f"chain loads outside its netlist: {len(loads)}, {sum(value for *_, value in loads):.1f} fF in all")
             topology = read_topology(circuits)
             used = used_inductances(topology)
             progress("spirals in seitia.sp: " + ", ".join(f"{s.name} {_nh(s.inductance)} nH" for s in topology.spirals))

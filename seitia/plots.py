@@ -5,6 +5,7 @@
     python3 -m seitia.plots ac-corners SPEC_DIR OUT.png LABEL
     python3 -m seitia.plots noise-corners SPEC_DIR OUT.png LABEL
     python3 -m seitia.plots supply-samples SPEC_DIR OUT.png LABEL
+    python3 -m seitia.plots model-fit SPEC_DIR OUT.png LABEL
 
 LABEL, put in the title, says what was simulated and by which run. SPEC_DIR is the spec folder of
 a signoff run (build/signoff/seitia/spec), which holds one folder per bench and corner.
@@ -14,6 +15,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -238,8 +240,33 @@ def supply_samples(spec_dir, out, label, config=corners.CONFIG):
             "vdd to outp - outn (dB)")
 
 
+def complex_curve(path):
+    freq, (real, imag) = measure.read_wrdata(path, 2)
+    return freq, 20 * np.log10(np.abs(real + 1j * imag))
+
+
+def model_fit(spec_dir, out, label, config=corners.CONFIG):
+    runs = bench_folders(spec_dir, "model", expected_folders("model", config))
+
+    # Draw the transistors and the model at every corner
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=110)
+    for index, (name, folder) in enumerate(runs):
+        freq, front_db = complex_curve(folder / "front_ac.dat")
+        model_freq, model_db = complex_curve(folder / "model_ac.dat")
+        print(f"model {name}: midband {measure.value_at(freq, front_db, measure.MIDBAND_HZ):.2f} dBOhm, "
+              f"model {measure.value_at(model_freq, model_db, measure.MIDBAND_HZ):.2f} dBOhm")
+        axis.semilogx(freq, front_db, color=f"C{index}", linewidth=1.2, label=name)
+        axis.semilogx(model_freq, model_db, color=f"C{index}", linewidth=0.8, linestyle="--")
+    axis.set_xlim(1e5, 4e10)
+    axis.set_ylim(20, 65)
+    axis.legend(fontsize=7, loc="lower left", ncol=2, title="solid transistors, dashed model", title_fontsize=7)
+    _finish(figure, axis, out, f"Differential transimpedance, transistors and fitted model\n{label}",
+            "transimpedance (dBOhm)")
+
+
 SINGLE = {"pulse": pulse, "ac": ac}
-OVER_CORNERS = {"ac-corners": ac_corners, "noise-corners": noise_corners, "supply-samples": supply_samples}
+OVER_CORNERS = {"ac-corners": ac_corners, "noise-corners": noise_corners, "supply-samples": supply_samples,
+                "model-fit": model_fit}
 
 
 def main(argv):

@@ -87,3 +87,14 @@ def test_damping_factor_follows_the_given_overshoot(tt_run):
     assert derivation.factor == pytest.approx(0.95)
     assert derivation.final == pytest.approx(0.95 * exact)
     assert seen[0] == pytest.approx(exact)
+
+
+@pytest.mark.ngspice
+def test_exact_value_above_the_limit_is_damped_into_it(tt_run, monkeypatch):
+    # With the limit at 0.9 of the exact value and a step that never overshoots, the factor is 0.9
+    topology, run = tt_run
+    exact = chain_model.derive_inductances(topology, run, estimates=False, overshoot=lambda spirals: 0.0)[0].final
+    monkeypatch.setattr(chain_model, "SPIRAL_LIMIT_H", 0.9 * exact)
+    derivation = chain_model.derive_inductances(topology, run, estimates=False, overshoot=lambda spirals: 0.0)[0]
+    assert derivation.factor == pytest.approx(0.9)
+    assert derivation.final <= 0.9 * exact * (1 + 1e-9)

@@ -196,3 +196,18 @@ def test_cli_without_folders_fails(tmp_path, capsys):
 def test_cli_needs_a_label():
     assert plots.main(["plots", "supply-samples", "spec", "out.png"]) == 2
     assert plots.main(["plots", "nokit", "spec", "out.png", "test"]) == 2
+
+
+def test_complex_curve_gives_the_magnitude_in_db(tmp_path):
+    path = tmp_path / "front_ac.dat"
+    path.write_text("1e6 10 1e6 0\n1e7 0 1e7 -100\n")
+    freq, db = plots.complex_curve(path)
+    assert list(freq) == [1e6, 1e7]
+    assert db == pytest.approx([20.0, 40.0])
+
+
+def test_complex_curve_of_a_garbled_file_fails(tmp_path):
+    path = tmp_path / "front_ac.dat"
+    path.write_text("1e6 10\n1e7 0\n")
+    with pytest.raises(measure.MeasureError):
+        plots.complex_curve(path)

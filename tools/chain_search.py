@@ -28,7 +28,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from seitia import chain_deck, chain_model, corners, measure, opread  # noqa: E402
+from seitia import chain_deck, chain_model, core_loads, corners, measure, opread  # noqa: E402
 from seitia.chain_netlist import read_topology  # noqa: E402
 
 CIRCUITS = ROOT / "circuits"
@@ -48,17 +48,14 @@ BOUNDS = {
     "spiral_3_nh": (0.3, 5.0),
 }
 
-# Wiring of the drawn core, fitted on its extraction: fF per um of drain and gate width, and per net
-LAYOUT_DRAIN_FF = 0.04
-LAYOUT_BLEED_FF = 0.028
-LAYOUT_GATE_FF = 0.074
-LAYOUT_NET_FF = 2.1
-
-# Extraction writes each finger as a transistor of its own, which the kit's model gives more gate
-# fringe than one many-finger device: fF per um of width, gate to drain and gate to source
-SPLIT_NMOS_GD_FF = 0.205
-SPLIT_NMOS_GS_FF = 0.19
-SPLIT_PMOS_GD_FF = 0.095
+# Wiring of the drawn core and the extracted fingers' extra fringe, as the chain model takes them
+LAYOUT_DRAIN_FF = core_loads.DRAIN_FF_PER_UM
+LAYOUT_BLEED_FF = core_loads.BLEED_FF_PER_UM
+LAYOUT_GATE_FF = core_loads.GATE_FF_PER_UM
+LAYOUT_NET_FF = core_loads.NET_FF
+SPLIT_NMOS_GD_FF = core_loads.SPLIT_NMOS_GD_FF_PER_UM
+SPLIT_NMOS_GS_FF = core_loads.SPLIT_NMOS_GS_FF_PER_UM
+SPLIT_PMOS_GD_FF = core_loads.SPLIT_PMOS_GD_FF_PER_UM
 
 # Judged figures
 BANDWIDTH_MIN_GHZ = 4.3

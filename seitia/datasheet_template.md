@@ -209,6 +209,8 @@ row holds the model's -3 dB bandwidth within 10 % of the transistors' (worst {mo
 
 {agreement_table}
 
+![Transistors and model at every corner](plots/model_fit.png)
+
 The supply gain is fitted on the worst of ten fixed-seed mismatch samples of each corner, the same
 seeds as the supply row, and is within 0.8 dB of the transistors' from 1 MHz to 1 GHz. Above 1 GHz
 it can be several dB off, because the rise near 3 GHz is not modelled (doc/notes/model-supply-fit.md).
