@@ -6,10 +6,9 @@ import json
 import math
 import re
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
-from seitia import corners
+from seitia import corner_runs, corners
 
 ROOT = corners.ROOT
 TEMPLATE = Path(__file__).with_name("datasheet_template.md")
@@ -28,47 +27,27 @@ class DatasheetError(RuntimeError):
     """An input of the datasheet that is missing or cannot be read."""
 
 
-@dataclass
-class Row:
-    name: str
-    figure: str
-    about: str
-    unit: str
-    low: float = None
-    high: float = None
-    stretch: bool = False
+def worst(row, values):
+    """(where, value) of the value furthest on the wrong side of the row's limit."""
+    if not values:
+        raise DatasheetError(f"row {row.name} has no value")
+    pick = min if row.low is not None else max
+    return pick(values, key=lambda item: item[1])
 
-    @property
-    def bench(self):
-        return self.figure.split(".")[0]
 
-    def limit(self):
-        bound = f"at least {self.low:g}" if self.low is not None else f"at most {self.high:g}"
-        return f"{bound} {self.unit}".strip()
-
-    def meets(self, value):
-        return (self.low is None or value >= self.low) and (self.high is None or value <= self.high)
-
-    def worst(self, values):
-        """(where, value) of the value furthest on the wrong side of the limit."""
-        if not values:
-            raise DatasheetError(f"row {self.name} has no value")
-        pick = min if self.low is not None else max
-        return pick(values, key=lambda item: item[1])
+def bench_of(row):
+    return row.figure.split(".")[0]
 
 
 # Inputs
 
 def spec_rows(config=corners.CONFIG, root=ROOT):
-    rows = []
-    for entry in corners.read_config(config, root).get("spec", []):
-        if "min" not in entry and "max" not in entry:
-            raise DatasheetError(f"row {entry.get('name')} has no limit")
-        rows.append(Row(entry["name"], entry["figure"], entry.get("about", entry["name"]), entry.get("unit", ""),
-                        entry.get("min"), entry.get("max"), bool(entry.get("stretch", False))))
+    """Every spec row, with the words that the configuration gives it."""
+    rows = corner_runs.rows(config, root)
     if not rows:
         raise DatasheetError("the configuration holds no spec rows")
-    return rows
+    about = {entry["name"]: entry.get("about", entry["name"]) for entry in corners.read_config(config, root).get("spec", [])}
+    return [(row, about[name]) for name, row in rows.items()]
 
 
 def read_values(path):
@@ -198,36 +177,36 @@ def hertz(value):
 
 def rows_table(rows, values, pending, spec):
     body = []
-    for row in rows:
+    for row, about in rows:
         if row.name not in values:
             status = "pending" if f"seitia:spec:{row.name}" in pending else "not run"
-            body.append([row.about, row.limit(), "none", "", "", status])
+            body.append([about, row.limit(), "none", "", "", status])
             continue
-        where, value = row.worst(values[row.name])
+        where, value = worst(row, values[row.name])
         met = row.meets(value)
         status = "met" if met else ("missed, pending" if f"seitia:spec:{row.name}" in pending else "missed")
         if row.stretch:
             status += " (stretch)"
-        kind = source(spec, row.bench, where)
-        origin = f"model against the {kind}" if row.bench == "model" else kind
-        body.append([row.about, row.limit(), f"{number(value, 4)} {row.unit}".strip(), where, origin, status])
+        kind = source(spec, bench_of(row), where)
+        origin = f"model against the {kind}" if bench_of(row) == "model" else kind
+        body.append([about, row.limit(), f"{number(value, 4)} {row.unit}".strip(), where, origin, status])
     return table(["Row", "Limit", "Worst", "Where", "Simulated", "Status"], body)
 
 
 def corners_table(rows, values, order):
     body = []
-    for row in rows:
+    for row, about in rows:
         by_corner = {}
         for where, value in values.get(row.name, []):
             corner = where.split(" sample ")[0]
             if " sample " in where:
                 previous = by_corner.get(corner)
-                by_corner[corner] = value if previous is None else row.worst([("a", previous), ("b", value)])[1]
+                by_corner[corner] = value if previous is None else worst(row, [("a", previous), ("b", value)])[1]
             else:
                 by_corner[corner] = value
         if len(by_corner) < 2:
             continue
-        label = f"{row.about} ({row.unit})" if row.unit else row.about
+        label = f"{about} ({row.unit})" if row.unit else about
         body.append([label] + [number(by_corner[corner], 4) if corner in by_corner else "not run" for corner in order])
     return table(["Row"] + list(order), body)
 
@@ -336,7 +315,8 @@ def build(spec=SPEC, stamp=STAMP, replica_path=REPLICA, root=ROOT):
     pending = read_pending(root / PENDING)
     fitted = fits(root / spec, order)
     replica = read_json(root / replica_path)
-    worst_bandwidth = Row("bandwidth", "ac.bw_ghz", "", "GHz", low=4).worst(values["bandwidth"])
+    bandwidth = next(row for row, _ in rows if row.name == "bandwidth")
+    worst_bandwidth = worst(bandwidth, values["bandwidth"])
 
     fields = {
         "commit": commit,

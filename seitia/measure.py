@@ -122,6 +122,12 @@ def pulse_peak(time, signal, start, stop, band=PEAK_BAND):
     window = np.nonzero((time >= start) & (time <= stop))[0]
     if window.size < 3:
         raise MeasureError("too few samples in the pulse window")
+    height, peak_time, _ = peak_above(time, signal, window, baseline, band)
+    return height, peak_time
+
+
+def peak_above(time, signal, window, baseline, band=PEAK_BAND):
+    """Peak height above `baseline`, its time and the local time step, among the samples `window`."""
     k = window[np.argmax(signal[window])]
     height = signal[k] - baseline
     if height <= 0 or k in (window[0], window[-1]):
@@ -138,17 +144,18 @@ def pulse_peak(time, signal, start, stop, band=PEAK_BAND):
         raise MeasureError("the output stays near its peak up to the edge of the pulse window")
 
     # refine a sharp peak with a parabola, centred on the peak sample for conditioning
+    step = float(max(time[first] - time[first - 1], time[last + 1] - time[last]))
     if first == last:
         unit = time[k + 1] - time[k]
         offsets = (time[k - 1 : k + 2] - time[k]) / unit
         a, b, c = np.polyfit(offsets, signal[k - 1 : k + 2], 2)
         vertex = -b / (2 * a)
-        return float(a * vertex**2 + b * vertex + c - baseline), float(time[k] + vertex * unit)
+        return float(a * vertex**2 + b * vertex + c - baseline), float(time[k] + vertex * unit), step
 
     # take the middle of a settled top, interpolating its edges
     rise = time[first - 1] + (level - signal[first - 1]) * (time[first] - time[first - 1]) / (signal[first] - signal[first - 1])
     fall = time[last] + (signal[last] - level) * (time[last + 1] - time[last]) / (signal[last] - signal[last + 1])
-    return float(height), float((rise + fall) / 2)
+    return float(height), float((rise + fall) / 2), step
 
 
 def peak_error_db(height, transimpedance_ohm, current_a):

@@ -50,19 +50,22 @@ Vdd vsupply 0 {{vdd}}
 Vripple vdd vsupply dc 0 ac {ripple}
 """
 
-SIGNAL_CONTROL = """\
+AC_CONTROL = """\
 .control
 set num_threads=1
 op
+{levels}ac {sweep}
+let response = v(outp) - v(outn)
+wrdata {name}.dat real(response) imag(response)
+.endc
+.end
+"""
+
+LEVELS = """\
 let inp_v = v(inp)
 let out_cm_v = (v(outp) + v(outn)) / 2
 echo "inp_v $&inp_v"
 echo "out_cm_v $&out_cm_v"
-ac {sweep}
-let zt = v(outp) - v(outn)
-wrdata {name}.dat real(zt) imag(zt)
-.endc
-.end
 """
 
 NOISE_CONTROL = """\
@@ -72,17 +75,6 @@ op
 noise v(outp, outn) Iphoto {sweep}
 setplot noise1
 wrdata noise.dat onoise_spectrum
-.endc
-.end
-"""
-
-SUPPLY_CONTROL = """\
-.control
-set num_threads=1
-op
-ac {sweep}
-let gain = v(outp) - v(outn)
-wrdata {name}.dat real(gain) imag(gain)
 .endc
 .end
 """
@@ -162,7 +154,7 @@ def run_front_end(folder, netlist):
     print("model: front end AC with the 150 fF source", flush=True)
     (folder / "front_ac.sp").write_text("seitia model fit, front end AC\n"
                                         + FRONT_END.format(signal=1, ripple=0, **common)
-                                        + SIGNAL_CONTROL.format(sweep=SIGNAL_SWEEP, name="front_ac"))
+                                        + AC_CONTROL.format(levels=LEVELS, sweep=SIGNAL_SWEEP, name="front_ac"))
     log = ngspice(folder, "front_ac.sp")
     levels = {"inp_v": read_level(log, "inp_v"), "out_cm_v": read_level(log, "out_cm_v")}
     freq, signal = read_complex(folder / "front_ac.dat")
@@ -187,7 +179,7 @@ def run_front_end(folder, netlist):
         (sample / "top.spice").write_text((folder / "top.spice").read_text())
         (sample / "front_supply.sp").write_text(f"seitia model fit, front end supply, sample {seed}\n"
                                                 + FRONT_END.format(signal=0, ripple=1, **common)
-                                                + SUPPLY_CONTROL.format(sweep=SUPPLY_SWEEP, name="front_supply"))
+                                                + AC_CONTROL.format(levels="", sweep=SUPPLY_SWEEP, name="front_supply"))
         ngspice(sample, "front_supply.sp")
         supplies.append(read_complex(sample / "front_supply.dat"))
     return levels, (freq, signal), (noise_freq, output_noise), supplies

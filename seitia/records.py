@@ -135,6 +135,19 @@ class Peak:
     step: float
 
 
+def checked_record(time, signal, least):
+    """A record's time and signal as arrays, after checking that they can be measured."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < least:
+        raise RecordError("a record needs one time and one signal list of equal length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise RecordError("the record holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise RecordError("the record's time does not rise monotonically")
+    return time, signal
+
+
 def return_peak(time, signal, start, stop, band=measure.PEAK_BAND):
     """Height above the output at `start`, time and local time step of one return's peak in [start, stop].
 
@@ -148,46 +161,16 @@ def return_peak(time, signal, start, stop, band=measure.PEAK_BAND):
     if time[0] > start:
         raise RecordError(f"the record begins after the return at {start * 1e9:.3f} ns")
     baseline = float(np.interp(start, time, signal))
-    k = window[np.argmax(signal[window])]
-    height = float(signal[k] - baseline)
-    if not height > 0 or k in (window[0], window[-1]):
-        raise RecordError(f"the output has no peak inside the window of the return at {start * 1e9:.3f} ns")
-
-    # find the span within the band
-    level = baseline + (1 - band) * height
-    first, last = k, k
-    while first > window[0] and signal[first - 1] >= level:
-        first -= 1
-    while last < window[-1] and signal[last + 1] >= level:
-        last += 1
-    if first == window[0] or last == window[-1]:
-        raise RecordError(f"the return at {start * 1e9:.3f} ns stays near its peak up to the edge of its window")
-
-    # refine a sharp peak
-    if first == last:
-        offsets = time[k - 1:k + 2] - time[k]
-        a, b, c = np.polyfit(offsets / offsets[2], signal[k - 1:k + 2], 2)
-        vertex = -b / (2 * a)
-        return Peak(float(a * vertex**2 + b * vertex + c - baseline), float(time[k] + vertex * offsets[2]),
-                    float(max(-offsets[0], offsets[2])))
-
-    # take the middle of a settled top
-    rise = time[first - 1] + (level - signal[first - 1]) * (time[first] - time[first - 1]) / (signal[first] - signal[first - 1])
-    fall = time[last] + (signal[last] - level) * (time[last + 1] - time[last]) / (signal[last] - signal[last + 1])
-    step = max(time[first] - time[first - 1], time[last + 1] - time[last])
-    return Peak(height, float((rise + fall) / 2), float(step))
+    try:
+        height, peak_time, step = measure.peak_above(time, signal, window, baseline, band)
+    except measure.MeasureError as error:
+        raise RecordError(f"the return at {start * 1e9:.3f} ns: {error}") from error
+    return Peak(height, peak_time, step)
 
 
 def return_peaks(time, signal, starts, window=PEAK_WINDOW_S):
     """Peak of every return, each taken between its start and `window` later."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 3:
-        raise RecordError("a record needs one time and one signal list of equal length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise RecordError("the record holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise RecordError("the record's time does not rise monotonically")
+    time, signal = checked_record(time, signal, 3)
     starts = np.asarray(starts, dtype=float)
     if np.any(np.diff(starts) <= window):
         raise RecordError("a return starts inside the window of the one before")
@@ -239,14 +222,7 @@ def spread(values):
 
 def resample(time, signal, start, step, count):
     """`count` points of a record from `start` at `step`, linearly interpolated."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
-        raise RecordError("a record needs one time and one signal list of equal length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise RecordError("the record holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise RecordError("the record's time does not rise monotonically")
+    time, signal = checked_record(time, signal, 2)
     grid = start + step * np.arange(count)
     if grid[0] < time[0] or grid[-1] > time[-1] * (1 + 1e-12):
         raise RecordError(f"the record from {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns does not cover "

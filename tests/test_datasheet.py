@@ -3,19 +3,20 @@
 import pytest
 
 from seitia import datasheet
+from seitia.corner_runs import Row
 
-GAIN = datasheet.Row("transimpedance", "ac.zt_dbohm", "Transimpedance", "dBOhm", low=55)
-NOISE = datasheet.Row("input_noise", "noise.in_rms_ua", "Input noise", "uA", high=2)
+GAIN = Row("transimpedance", "ac.zt_dbohm", "dBOhm", low=55)
+NOISE = Row("input_noise", "noise.in_rms_ua", "uA", high=2)
 
 
 def test_worst_of_a_minimum_found_first_or_last():
-    assert GAIN.worst([("tt", 57.7), ("ss_hot", 56.3), ("ff_hot", 55.2)]) == ("ff_hot", 55.2)
-    assert GAIN.worst([("ff_hot", 55.2), ("ss_hot", 56.3), ("tt", 57.7)]) == ("ff_hot", 55.2)
+    assert datasheet.worst(GAIN, [("tt", 57.7), ("ss_hot", 56.3), ("ff_hot", 55.2)]) == ("ff_hot", 55.2)
+    assert datasheet.worst(GAIN, [("ff_hot", 55.2), ("ss_hot", 56.3), ("tt", 57.7)]) == ("ff_hot", 55.2)
 
 
 def test_worst_of_a_maximum_found_first_or_last():
-    assert NOISE.worst([("tt", 1.4), ("ff_hot", 1.7)]) == ("ff_hot", 1.7)
-    assert NOISE.worst([("ff_hot", 1.7), ("tt", 1.4)]) == ("ff_hot", 1.7)
+    assert datasheet.worst(NOISE, [("tt", 1.4), ("ff_hot", 1.7)]) == ("ff_hot", 1.7)
+    assert datasheet.worst(NOISE, [("ff_hot", 1.7), ("tt", 1.4)]) == ("ff_hot", 1.7)
 
 
 def test_limits_judge_both_sides():
@@ -86,4 +87,10 @@ def test_model_parameters_read_from_the_model():
 
 def test_six_spirals_read_from_the_top_level():
     found = dict(datasheet.spirals())
-    assert found["XL1m"] == found["XL1r"] == "3.91n"
+    assert found["XL1m"] == found["XL1r"]
+    assert found["XL2m"] == found["XL2r"] == "0.30n"
+
+
+def test_rows_carry_their_words():
+    rows = dict((row.name, about) for row, about in datasheet.spec_rows())
+    assert rows["model_bandwidth"].startswith("Model -3 dB bandwidth")
