@@ -4,47 +4,52 @@
 * Mirror vbn into the local reference
 XMb pbias vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.4 of the bias diode, about 9.5 uA
 XMp1 pbias pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ gate bias for every PMOS source in the block
-XMp2 nref pbias vdd vdd sg13_lv_pmos w=1.12u l=1u ng=1 as=0.38p ad=0.38p ps=2.92u pd=2.92u $ a quarter of XMp1, feeds the sink reference
+XMp2 nref pbias np2 vdd sg13_lv_pmos w=4.4u l=1u ng=1 as=1.5p ad=1.5p ps=9.48u pd=9.48u $ about 5 uA into the sink reference
+XRp2 vdd np2 vss rppd w=0.5u l=34.3u $ 17.8 kOhm, the standing current then rises less from ss_hot to ff_cold
 XMr nref nref nrs vss sg13_lv_nmos w=0.7u l=0.4u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ one twentieth of a sink
-XRr nrs vss vss rppd w=0.5u l=13.7u $ 7.2 kOhm, twenty times the sink resistor
+XRr nrs vss vss rppd w=0.5u l=50.3u $ 26 kOhm, twenty times the sink resistor
 
 * Sink the input currents
-* The standing current is about 225 uA at tt, which covers four sigma (54 uA) of the chain offset
-* referred to inp. It follows the bias current, so it falls to about 140 uA at ss_cold.
-XMsm inp sgate ssm vss sg13_lv_nmos w=14u l=0.4u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u $ saturated up to 550 uA at ff_hot, about 10 fF on inp
-XRsm ssm vss vss rppd w=2u l=2.5u $ 360 Ohm, holds the sink gm within 1.3x from dark to ceiling
-XMsf inr fgate sfs vss sg13_lv_nmos w=14u l=0.4u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u $ matches XMsm
+* The standing current is about 105 uA at tt and 79 uA at ss_cold, which covers four sigma (75 uA)
+* of the chain offset referred to inp. The sink gm rests mostly on its source resistors, because
+* the crossing follows it and a bare device's gm spreads 1.7 times from ss_hot to ff_cold.
+XMsm inp sgate ssx vss sg13_lv_nmos w=14u l=0.4u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u $ 0.23 V across it at the ff_hot ceiling (233 uA), about 10 fF on inp
+XRsx ssx ssm vss rppd w=2u l=7u $ 940 Ohm, with XRsm the most that the ff_hot ceiling leaves room for
+XRsm ssm vss vss rppd w=2u l=2.5u $ 360 Ohm, the offset testbench reads the sink current across it
+XMsf inr fgate sfx vss sg13_lv_nmos w=14u l=0.4u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u $ matches XMsm
+XRsfx sfx sfs vss rppd w=2u l=7u $ matches XRsx
 XRsf sfs vss vss rppd w=2u l=2.5u $ matches XRsm
 
 * Filter the fixed sink gate
 * XCf equals the dominant cap on the main sink gate, so both gates rest on the same cap to vss.
-XRf nref fgate vss rhigh w=0.5u l=338u $ 1 MOhm, 150 kHz with XCf
-XCf fgate vss cap_cmim w=26.8u l=26.8u $ matches XCd
+XRf nref fgate vss rhigh w=0.5u l=338u $ 1 MOhm, about 210 kHz with XCf
+XCf fgate vss cap_cmim w=22.2u l=22.2u $ matches XCd
 
 * Low-pass the chain outputs
 XRlm d3m fm vss rhigh w=0.5u l=50.6u $ 150 kOhm, light against the 200 Ohm stage load
-XClm fm vss cap_cmim w=31.6u l=31.6u $ 1.5 pF, pole near 630 kHz at tt, four times the crossing or more
+XClm fm vss cap_cmim w=35.3u l=35.3u $ 1.9 pF, pole near 510 kHz at tt, 3.3 times the highest crossing at ff_cold
 XRlr d3r fr vss rhigh w=0.5u l=50.6u $ matches XRlm
-XClr fr vss cap_cmim w=31.6u l=31.6u $ matches XClm
+XClr fr vss cap_cmim w=35.3u l=35.3u $ matches XClm
 
 * Compare the chain outputs
-* The NMOS pair sits at the chain's DC level, 0.6 to 0.7 V, and keeps 0.26 V across its tail.
+* The NMOS pair sits at the chain's DC level, 0.57 to 0.74 V. Its tail keeps 0.15 V or more except
+* at ff_cold, where the chain sits lowest and the tail falls into triode, which lowers the crossing.
 * Its own output resistance is poor at these currents, so it drives PMOS diodes and the output
 * is taken from two mirrors. The degeneration narrows the spread of the crossing over the corners.
-XMt otail vbn vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.66 uA tail
+XMt otail vbn vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.75 uA tail at tt
 XM1 po fr od1 vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ weak inversion, VGS about 0.25 V
 XM2 pn fm od2 vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches XM1
-XRd1 od1 otail vss rhigh w=0.5u l=175u $ 520 kOhm, gm times R near 4
-XRd2 od2 otail vss rhigh w=0.5u l=175u $ matches XRd1
-XM3 po po vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long for output resistance
-XM4 pn pn vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XM3
-XM5 ota po vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XM3
-XM6 nd pn vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XM3
+XRd1 od1 otail vss rhigh w=0.5u l=228u $ 675 kOhm, gm times R 4 (ss_hot) to 7 (ff_cold)
+XRd2 od2 otail vss rhigh w=0.5u l=228u $ matches XRd1
+XM3 po po vdd vdd sg13_lv_pmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ long for output resistance, wide to leave the pair 0.2 V at ss_hot
+XM4 pn pn vdd vdd sg13_lv_pmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ matches XM3
+XM5 ota po vdd vdd sg13_lv_pmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ matches XM3
+XM6 nd pn vdd vdd sg13_lv_pmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ matches XM3
 XM7 nd nd ne7 vss sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long for output resistance
 XRe7 ne7 vss vss rhigh w=0.5u l=101u $ 300 kOhm, lifts the output resistance of XM8
 XM8 ota nd ne8 vss sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XM7
 XRe8 ne8 vss vss rhigh w=0.5u l=101u $ matches XRe7
-XCd ota vss cap_cmim w=26.8u l=26.8u $ 1.1 pF dominant pole
+XCd ota vss cap_cmim w=22.2u l=22.2u $ 0.75 pF dominant pole
 
 * Sense outp - outn
 XRsp outp sp vss rhigh w=0.5u l=67.5u $ 200 kOhm, a few fF on the output
@@ -114,4 +119,7 @@ XC29 ge1 vss cparasitic c=2f $ short net
 XC30 ge2 vss cparasitic c=2f $ short net
 XC31 gbp vss cparasitic c=2f $ short net
 XC32 gbn vss cparasitic c=2f $ short net
+XC33 np2 vss cparasitic c=2f $ short net
+XC34 ssx vss cparasitic c=2f $ short net
+XC35 sfx vss cparasitic c=2f $ short net
 .ends seitia_offset_loop
