@@ -266,9 +266,10 @@ def agreement_table(fitted, order):
         f = fitted[corner]["figures"]
         body.append([corner, f"{f['bw_ghz']:.2f}", f"{f['bw_model_ghz']:.2f}", f"{f['bw_error_pct']:.2f}",
                      f"{f['zt_error_db']:.2f}", f"{f['in_rms_ua']:.3f}", f"{f['in_rms_model_ua']:.3f}",
+                     f"{f['noise_density_error_db']:.2f}",
                      f"{f['supply_db']:.1f} (sample {fitted[corner]['supply_sample']})", f"{f['supply_model_db']:.1f}"])
     header = ["Corner", "Bandwidth (GHz)", "Model (GHz)", "Error (%)", "Midband error (dB)", "Input noise (uA)",
-              "Model (uA)", "Supply gain (dB)", "Model (dB)"]
+              "Model (uA)", "Density error to 4 GHz (dB)", "Supply gain (dB)", "Model (dB)"]
     return table(header, body)
 
 

@@ -264,11 +264,15 @@ def figures(front, model):
     noise_model = in_rms_ua(model_noise_freq, model_noise, model_freq, model_signal)
     supply_db = measure.largest_gain(supply_freq, 20 * np.log10(abs(supply)), *model_fit.SUPPLY_CHECK_HZ)
     supply_model_db = measure.largest_gain(model_supply_freq, 20 * np.log10(abs(model_supply)), *model_fit.SUPPLY_CHECK_HZ)
+    band = (noise_freq >= model_fit.NOISE_CHECK_HZ[0] * 0.999) & (noise_freq <= model_fit.NOISE_CHECK_HZ[1] * 1.001)
+    model_density = np.interp(np.log(noise_freq[band]), np.log(model_noise_freq), np.asarray(model_noise))
+    density_error = float(np.max(abs(20 * np.log10(model_density / np.asarray(output_noise)[band]))))
     return {
         "bw_error_pct": abs(bw_model / bw - 1) * 100,
         "zt_error_db": abs(zt_model - zt),
         "noise_error_pct": abs(noise_model / noise - 1) * 100,
         "supply_error_db": abs(supply_model_db - supply_db),
+        "noise_density_error_db": density_error,
         "bw_ghz": bw / 1e9,
         "bw_model_ghz": bw_model / 1e9,
         "zt_dbohm": zt,

@@ -19,6 +19,7 @@ SIGNAL_LIMIT_DEG = 15.0
 NOISE_FIT_HZ = (1e6, 1e10)
 NOISE_CHECK_HZ = (1e6, 4e9)
 NOISE_LIMIT_PCT = 5.0
+NOISE_OUTSIDE_WEIGHT = 0.1
 SUPPLY_FIT_HZ = (1e5, 3e9)
 SUPPLY_PHASE_WEIGHT = 0.1
 SUPPLY_OUTSIDE_WEIGHT = 0.3
@@ -211,21 +212,37 @@ def check_noise(params, freq, density):
 
 
 def fit_noise(freq, density):
-    """Fit the input-referred density, in A^2/Hz."""
+    """Fit the input-referred density, in A^2/Hz.
+
+    The shape is fitted on a log scale, with the band above 4 GHz weighted lightly because it adds
+    little to the integrated noise. The white and rising parts are then scaled together so that the
+    model integrates to the transistors' noise from 1 MHz to 4 GHz, because the density dips near
+    4 GHz where the f-squared term cannot follow it.
+    """
     freq_fit, data = check_response(freq, density, NOISE_FIT_HZ, "noise density")
-    if np.any(data < 0):
-        raise FitError("noise density: holds a negative value")
-    names = NOISE
-    white = float(np.median(data[(freq_fit > 5e7) & (freq_fit < 2e9)])) if np.any((freq_fit > 5e7) & (freq_fit < 2e9)) else float(np.median(data))
+    if np.any(data <= 0):
+        raise FitError("noise density: holds a value that is not positive")
+    middle = (freq_fit > 5e7) & (freq_fit < 2e9)
+    white = float(np.median(data[middle])) if np.any(middle) else float(np.median(data))
     start = np.log([math.sqrt(white), 7e9, 3 * math.sqrt(data[0]), 1e6])
+    weight = np.where(freq_fit <= NOISE_CHECK_HZ[1] * 1.001, 1.0, NOISE_OUTSIDE_WEIGHT)
 
     def residual(x):
-        params = dict(zip(names, np.exp(np.clip(x, -60, 60))))
-        return np.log(noise_density(params, freq_fit) / data)
+        params = dict(zip(NOISE, np.exp(np.clip(x, -60, 60))))
+        return np.log(noise_density(params, freq_fit) / data) * weight
 
     x = _solve(residual, [start, start + np.log([1, 0.5, 1, 0.3])])
-    params = {name: float(value) for name, value in zip(names, np.exp(x))}
+    params = {name: float(value) for name, value in zip(NOISE, np.exp(x))}
     validate(params, NOISE)
+
+    # Scale the white part to the integrated noise
+    target = noise_rms(np.asarray(density, dtype=float), freq) ** 2
+    f = np.asarray(freq, dtype=float)
+    low = noise_rms(params["in_low"] ** 2 / (1 + (f / params["f_low"]) ** 2), f) ** 2
+    shaped = noise_rms(params["in_white"] ** 2 * (1 + (f / params["f_rise"]) ** 2), f) ** 2
+    if not (target > low and shaped > 0):
+        raise FitError("the low-frequency noise alone exceeds the integrated noise")
+    params["in_white"] *= math.sqrt((target - low) / shaped)
     check_noise(params, freq, density)
     return params
 
