@@ -10,7 +10,7 @@ XMr nref nref nrs vss sg13_lv_nmos w=0.7u l=0.4u ng=1 as=0.238p ad=0.238p ps=2.0
 XRr nrs vss vss rppd w=0.5u l=50.3u $ 26 kOhm, twenty times the sink resistor
 
 * Sink the input currents
-* The standing current is about 105 uA at tt and 79 uA at ss_cold, which covers four sigma (75 uA)
+* The standing current is about 108 uA at tt and 81 uA at ss_cold, which covers four sigma (75 uA)
 * of the chain offset referred to inp. The sink gm rests mostly on its source resistors, because
 * the crossing follows it and a bare device's gm spreads 1.7 times from ss_hot to ff_cold.
 XMsm inp sgate ssx vss sg13_lv_nmos w=14u l=0.4u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u $ 0.23 V across it at the ff_hot ceiling (233 uA), about 10 fF on inp
@@ -22,34 +22,36 @@ XRsf sfs vss vss rppd w=2u l=2.5u $ matches XRsm
 
 * Filter the fixed sink gate
 * XCf equals the dominant cap on the main sink gate, so both gates rest on the same cap to vss.
-XRf nref fgate vss rhigh w=0.5u l=338u $ 1 MOhm, about 210 kHz with XCf
-XCf fgate vss cap_cmim w=22.2u l=22.2u $ matches XCd
+XRf nref fgate vss rhigh w=0.5u l=338u $ 1 MOhm, about 170 kHz with XCf
+XCf fgate vss cap_cmim w=24.7u l=24.7u $ matches XCd
 
 * Low-pass the chain outputs
 XRlm d3m fm vss rhigh w=0.5u l=50.6u $ 150 kOhm, light against the 200 Ohm stage load
-XClm fm vss cap_cmim w=35.3u l=35.3u $ 1.9 pF, pole near 510 kHz at tt, 3.3 times the highest crossing at ff_cold
+XClm fm vss cap_cmim w=35.3u l=35.3u $ 1.9 pF, pole near 510 kHz at tt, 3.4 times the highest crossing at ff_cold
 XRlr d3r fr vss rhigh w=0.5u l=50.6u $ matches XRlm
 XClr fr vss cap_cmim w=35.3u l=35.3u $ matches XClm
 
 * Compare the chain outputs
-* The NMOS pair sits at the chain's DC level, 0.57 to 0.74 V. Its tail keeps 0.15 V or more except
-* at ff_cold, where the chain sits lowest and the tail falls into triode, which lowers the crossing.
+* The NMOS pair sits at the chain's DC level, 0.57 to 0.74 V, and keeps about 0.2 V across its tail,
+* 0.1 V at ff_cold, where the chain sits lowest.
 * Its own output resistance is poor at these currents, so it drives PMOS diodes and the output
 * is taken from two mirrors. The degeneration narrows the spread of the crossing over the corners.
+* The OTA's systematic offset sets the d3m - d3r difference that the supply rejection rests on, so
+* the PMOS mirrors are long, which holds that difference in the dark within about 4 mV.
 XMt otail vbn vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.75 uA tail at tt
 XM1 po fr od1 vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ weak inversion, VGS about 0.25 V
 XM2 pn fm od2 vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches XM1
-XRd1 od1 otail vss rhigh w=0.5u l=228u $ 675 kOhm, gm times R 4 (ss_hot) to 7 (ff_cold)
-XRd2 od2 otail vss rhigh w=0.5u l=228u $ matches XRd1
-XM3 po po vdd vdd sg13_lv_pmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ long for output resistance, wide to leave the pair 0.2 V at ss_hot
-XM4 pn pn vdd vdd sg13_lv_pmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ matches XM3
-XM5 ota po vdd vdd sg13_lv_pmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ matches XM3
-XM6 nd pn vdd vdd sg13_lv_pmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ matches XM3
+XRd1 od1 otail vss rhigh w=0.5u l=175u $ 520 kOhm, gm times R 3 (ff_hot) to 6 (ss_cold)
+XRd2 od2 otail vss rhigh w=0.5u l=175u $ matches XRd1
+XM3 po po vdd vdd sg13_lv_pmos w=9u l=12u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u $ long for output resistance, wide to leave the pair 0.2 V at ss_hot
+XM4 pn pn vdd vdd sg13_lv_pmos w=9u l=12u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u $ matches XM3
+XM5 ota po vdd vdd sg13_lv_pmos w=9u l=12u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u $ matches XM3
+XM6 nd pn vdd vdd sg13_lv_pmos w=9u l=12u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u $ matches XM3
 XM7 nd nd ne7 vss sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long for output resistance
 XRe7 ne7 vss vss rhigh w=0.5u l=101u $ 300 kOhm, lifts the output resistance of XM8
 XM8 ota nd ne8 vss sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XM7
 XRe8 ne8 vss vss rhigh w=0.5u l=101u $ matches XRe7
-XCd ota vss cap_cmim w=22.2u l=22.2u $ 0.75 pF dominant pole
+XCd ota vss cap_cmim w=24.7u l=24.7u $ 0.93 pF dominant pole
 
 * Sense outp - outn
 XRsp outp sp vss rhigh w=0.5u l=67.5u $ 200 kOhm, a few fF on the output
