@@ -270,7 +270,8 @@ def fit_supply(freq, response):
 
     The fit follows the magnitude closely and the phase loosely, and weights the band of the
     supply row (1 MHz to 1 GHz) over its edges. The high-pass corner stays above 1 kHz so that
-    the model passes no DC from vdd to its output.
+    the model passes no DC from vdd to its output. Both paths are then scaled so that the model's
+    largest gain in that band is the transistors'.
     """
     freq_fit, data = check_response(freq, response, SUPPLY_FIT_HZ, "supply response")
     inside = (freq_fit >= SUPPLY_CHECK_HZ[0] * 0.999) & (freq_fit <= SUPPLY_CHECK_HZ[1] * 1.001)
@@ -300,5 +301,11 @@ def fit_supply(freq, response):
     if params["fsp1"] > params["fsp2"]:
         params["fsp1"], params["fsp2"] = params["fsp2"], params["fsp1"]
     validate(params, SUPPLY)
+
+    # Scale both paths to the transistors' largest gain
+    largest_model, largest_data, _ = supply_errors(params, freq, response)
+    scale = 10 ** ((largest_data - largest_model) / 20)
+    params["ks"] *= scale
+    params["ksl"] *= scale
     check_supply(params, freq, response)
     return params

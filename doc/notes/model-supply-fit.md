@@ -19,3 +19,8 @@ DC passes from vdd. In `signoff sim signoff/seitia.toml model` (every corner, on
 this commit) every corner meets the acceptance. The largest gain is within 0.4 dB, and the gain
 is within 0.8 dB of the transistors' from 1 MHz to 1 GHz. From 1 GHz to 3 GHz the model is off by
 1.2 dB (tt) to 6.5 dB (ss_cold_bcs), because the rise near 3 GHz is not modelled.
+
+After the offset loop was rescaled, the signoff run on commit 71faa7a found the fit 0.9 dB off at
+the largest gain at ss_cold_bcs, although it was within 0.9 dB everywhere in the band. Both paths
+are now scaled after the shape fit so that the model's largest gain from 1 MHz to 1 GHz equals the
+transistors', and the 3 dB acceptance over the band still applies.
