@@ -8,6 +8,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from seitia import corner_runs, corners
 
 ROOT = corners.ROOT
@@ -169,6 +171,8 @@ def number(value, digits=3):
 
 
 def hertz(value):
+    if abs(value) >= 1e12:
+        return "none"
     for scale, unit in ((1e9, "GHz"), (1e6, "MHz"), (1e3, "kHz")):
         if abs(value) >= scale:
             return f"{value / scale:.3g} {unit}"
@@ -260,16 +264,38 @@ def poles_table(fitted, order):
     return table(header, body)
 
 
-def agreement_table(fitted, order):
+def supply_band_error(folder, sample):
+    """Largest difference of the model's supply gain from the transistors' over the supply row's band, in dB."""
+    curves = []
+    for path in (folder / f"sample_{sample}" / "front_supply.dat", folder / "model_supply.dat"):
+        try:
+            data = np.loadtxt(path, ndmin=2)
+        except (OSError, ValueError) as error:
+            raise DatasheetError(f"cannot read {path}: {error}") from error
+        if data.shape[1] != 4 or not np.all(np.isfinite(data)):
+            raise DatasheetError(f"{path} does not hold one complex response")
+        curves.append((data[:, 0], np.abs(data[:, 1] + 1j * data[:, 3])))
+    (freq, front), (model_freq, model) = curves
+    band = (freq >= 1e6 * 0.999) & (freq <= 1e9 * 1.001)
+    if not np.any(band) or np.any(front[band] <= 0):
+        raise DatasheetError(f"{folder}: the supply response does not cover 1 MHz to 1 GHz")
+    model_band = np.interp(np.log(freq[band]), np.log(model_freq), model)
+    return float(np.max(np.abs(20 * np.log10(model_band / front[band]))))
+
+
+def agreement_table(fitted, order, spec):
     body = []
     for corner in order:
         f = fitted[corner]["figures"]
+        band_error = supply_band_error(run_folder(spec, "model", corner), fitted[corner]["supply_sample"])
         body.append([corner, f"{f['bw_ghz']:.2f}", f"{f['bw_model_ghz']:.2f}", f"{f['bw_error_pct']:.2f}",
                      f"{f['zt_error_db']:.2f}", f"{f['in_rms_ua']:.3f}", f"{f['in_rms_model_ua']:.3f}",
                      f"{f['noise_density_error_db']:.2f}",
-                     f"{f['supply_db']:.1f} (sample {fitted[corner]['supply_sample']})", f"{f['supply_model_db']:.1f}"])
+                     f"{f['supply_db']:.1f} (sample {fitted[corner]['supply_sample']})", f"{f['supply_model_db']:.1f}",
+                     f"{band_error:.2f}"])
     header = ["Corner", "Bandwidth (GHz)", "Model (GHz)", "Error (%)", "Midband error (dB)", "Input noise (uA)",
-              "Model (uA)", "Density error to 4 GHz (dB)", "Supply gain (dB)", "Model (dB)"]
+              "Model (uA)", "Density error to 4 GHz (dB)", "Supply gain (dB)", "Model (dB)",
+              "Supply error to 1 GHz (dB)"]
     return table(header, body)
 
 
@@ -316,6 +342,7 @@ def build(spec=SPEC, stamp=STAMP, replica_path=REPLICA, root=ROOT):
     pending = read_pending(root / PENDING)
     fitted = fits(root / spec, order)
     replica = read_json(root / replica_path)
+    found_spirals = spirals(root / TOP_LEVEL)
     bandwidth = next(row for row, _ in rows if row.name == "bandwidth")
     worst_bandwidth = worst(bandwidth, values["bandwidth"])
 
@@ -326,9 +353,10 @@ def build(spec=SPEC, stamp=STAMP, replica_path=REPLICA, root=ROOT):
         "extras_table": extras_table(root / spec, order),
         "headroom_table": headroom_table(root / spec, order, every),
         "poles_table": poles_table(fitted, order),
-        "agreement_table": agreement_table(fitted, order),
+        "agreement_table": agreement_table(fitted, order, root / spec),
         "parameter_table": parameter_table(fitted, order, model_parameters(root / MODEL_SOURCE)),
-        "spirals_table": spirals_table(spirals(root / TOP_LEVEL)),
+        "spirals_table": spirals_table(found_spirals),
+        "l1": dict(found_spirals)["XL1m"].replace("n", " nH"),
         "replica_table": replica_table(replica),
         "card_tt": card(fitted, "tt"),
         "replica_ma": f"{replica['replica_chain_ma']:.2f}",

@@ -94,3 +94,26 @@ def test_six_spirals_read_from_the_top_level():
 def test_rows_carry_their_words():
     rows = dict((row.name, about) for row, about in datasheet.spec_rows())
     assert rows["model_bandwidth"].startswith("Model -3 dB bandwidth")
+
+
+def write_complex(path, freq, values):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("".join(f"{f:g} {v.real:g} {f:g} {v.imag:g}\n" for f, v in zip(freq, values)))
+
+
+def test_supply_band_error_of_a_known_difference(tmp_path):
+    import numpy as np
+    freq = np.geomspace(1e5, 1e10, 51)
+    write_complex(tmp_path / "sample_3" / "front_supply.dat", freq, np.full(freq.size, 0.01 + 0j))
+    model = np.where(freq > 2e9, 0.1, 0.02) + 0j
+    write_complex(tmp_path / "model_supply.dat", freq, model)
+    # 6.02 dB inside 1 MHz to 1 GHz; the 20 dB above 2 GHz lies outside the band
+    assert datasheet.supply_band_error(tmp_path, 3) == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_supply_band_error_of_a_garbled_file_fails(tmp_path):
+    (tmp_path / "sample_1").mkdir()
+    (tmp_path / "sample_1" / "front_supply.dat").write_text("1e6 0.01\n")
+    (tmp_path / "model_supply.dat").write_text("1e6 0.01 1e6 0\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.supply_band_error(tmp_path, 1)

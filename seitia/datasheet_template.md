@@ -35,7 +35,7 @@ output servo drives the next stage. No logic acts in this IP.
 
 | Pin | Direction | Level | Connect to |
 |---|---|---|---|
-| inp | current input | rests near 0.6 V (the stage 1 gate), sinks up to 100 uA of DC photocurrent through the offset loop | the photodiode's anode side, with the photodiode's 150 fF to vss |
+| inp | current input | rests at 0.50 V to 0.66 V (the stage 1 gate, vin in the model table), the offset loop sinks the ambient photocurrent and the chain's offset (shown stable up to 100 uA) | the photodiode's anode side, with the photodiode's 150 fF to vss |
 | outp, outn | differential output | common mode 0.38 V to 0.70 V over the corners, outp - outn rises with the photocurrent | the next stage's input, which must accept that common mode (a PMOS pair does) |
 | vdd | supply | 1.08 V to 1.32 V | the analog supply, shared with nothing noisier than the TDC logic that the rows assume |
 | vss | ground | 0 V | the analog ground, which also returns the photodiode's capacitance |
@@ -60,9 +60,10 @@ with those runs.
 
 {rows_table}
 
-The bandwidth row misses at {worst_bandwidth}. The schematic meets it at every corner, and the loss
-comes from the extracted stage devices' gate fringe. Three recorded attempts did not recover it,
-so it stays open with its best figure (doc/notes/chain-gain-bandwidth.md).
+The bandwidth row is met with the least margin at {worst_bandwidth}. It missed there (3.59 GHz in the
+signoff run on commit 1f7b9ee) until stage 1's spiral was derived on the chain as the front end
+loads it, with the wire loads outside the core and the drawn core's own capacitance
+(doc/notes/spiral-derivation-loads.md, doc/notes/chain-gain-bandwidth.md).
 
 ### Per corner
 
@@ -85,7 +86,7 @@ crossing is the offset loop's unity-gain frequency from the dark to the ceiling.
 
 | Stage | Gain device | Load | Feedback (rsil + rppd) | Spiral | Bleed (sg13_lv_pmos) |
 |---|---|---|---|---|---|
-| 1 | 193.32 um / 0.13 um, 78 fingers | 348 ohm rppd | 152 ohm | 3.91 nH | 137.5 um / 0.13 um, 28 fingers |
+| 1 | 193.32 um / 0.13 um, 78 fingers | 348 ohm rppd | 152 ohm | {l1} | 137.5 um / 0.13 um, 28 fingers |
 | 2 | 120.29 um / 0.13 um, 48 fingers | 238 ohm rppd | 827 ohm | 0.30 nH | 53 um / 0.13 um, 10 fingers |
 | 3 | 46.79 um / 0.13 um, 18 fingers | 378 ohm rppd | 2.42 kohm | 0.30 nH | none |
 
@@ -148,21 +149,26 @@ run with each spiral's Rsi shorted, made while the tail was traced and not kept,
 {spirals_table}
 
 Each spiral is the project's lumped model (seitia_spiral) outside the drawn core. Stage 1's spiral is
-derived from the zero-pole cancellation condition on the chain model (`make inductors`,
-doc/inductors.md). The exact value is the l at which the stage's left-half-plane feedback zero meets
-the lowest real pole that it reaches, with the spiral's own Cox, Rsi, Csi, Cs and Rs set at every l:
-3.91 nH at tt. Equation 5.4 of Ghasemi, "Analysis and Design of Wideband CMOS Transimpedance
-Amplifiers Using Inductive Feedback", chapter 5, gives 8.95 nH for the same stage as a first
-estimate. The damping rule lowers the exact value until the whole front end's step overshoots by
-at most 6.8 % at every corner. At 3.91 nH the largest overshoot is 3.56 % (ff_cold), so no lowering
-is needed. Stages 2 and 3 feed back through more than 194 ohm plus 1/Gm, where a spiral's feedback
-zero is a complex pair that meets no real pole, so they keep 0.30 nH, the smallest spiral that the
-chain search takes (doc/notes/spiral-real-zero.md).
+derived from the zero-pole cancellation condition on the chain model (`make inductors` on the
+circuits of commit 3146cba, doc/inductors.md). The chain model carries the wire loads that the top
+level puts on the chain's nets and the drawn core's wiring and finger fringe, as fitted on its
+extraction. The exact value is the l at which the stage's left-half-plane feedback zero meets the
+lowest real pole that it reaches, with the spiral's own Cox, Rsi, Csi, Cs and Rs set at every l:
+5.14 nH at tt, meeting the pole at 3.42 GHz. Equation 5.4 of Ghasemi, "Analysis and Design of
+Wideband CMOS Transimpedance Amplifiers Using Inductive Feedback", chapter 5, gives 11.52 nH for the
+same stage as a first estimate. The damping rule lowers the exact value in steps of 0.01 until the
+spiral is at most 5 nH and the whole front end's step overshoots by at most 6.8 % (the overshoot of
+a lone pair with a damping of 0.65) at every corner. The factor is 0.84, so the spiral is 4.32 nH,
+and the step overshoots by 6.62 % at worst (ff_cold). Stages 2 and 3 feed back through more than
+194 ohm plus 1/Gm, where a spiral's feedback zero is a complex pair that meets no real pole, so they
+keep 0.30 nH, the smallest spiral that the chain search takes (doc/notes/spiral-real-zero.md).
 
 The poles and zeros below are fitted to the whole front end's AC response with the 150 fF source at
-each corner, from the model testbench's runs in the same sign-off. The real zero is stage 1's
-feedback zero with its spiral, and the real pole beside it is what remains of the photodiode pole.
-The two pairs set the band edge. The offset-loop pair and zero shape the response below 1 MHz.
+each corner, from the model testbench's runs in the same sign-off. They describe the whole response
+rather than single stages. The real pole and zero form a near-cancelling doublet between 1.1 GHz and
+1.7 GHz, the two pairs set the band edge, and the offset-loop pair and zero shape the response below
+1 MHz. A zero listed as none lies above 1 THz. doc/inductors.md gives each stage's own feedback
+zero and the pole that it meets, from the chain model.
 
 {poles_table}
 
@@ -212,8 +218,11 @@ row holds the model's -3 dB bandwidth within 10 % of the transistors' (worst {mo
 ![Transistors and model at every corner](plots/model_fit.png)
 
 The supply gain is fitted on the worst of ten fixed-seed mismatch samples of each corner, the same
-seeds as the supply row, and is within 0.8 dB of the transistors' from 1 MHz to 1 GHz. Above 1 GHz
-it can be several dB off, because the rise near 3 GHz is not modelled (doc/notes/model-supply-fit.md).
+seeds as the supply row, and its largest gain from 1 MHz to 1 GHz is scaled to the transistors'. The
+table gives the largest difference over that band. Above 1 GHz it can be several dB off, because the
+rise near 3 GHz is not modelled (doc/notes/model-supply-fit.md). The input noise is scaled to the
+transistors' integrated figure, and above 4 GHz the model's density lies below theirs at the fast
+corners (doc/notes/model-noise-fit.md).
 
 ### Using the model
 

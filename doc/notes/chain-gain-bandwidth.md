@@ -56,10 +56,19 @@ Two limits of the technique then bound what any sizing could reach.
    1.73 uA, and 3.59 GHz at ss_hot, 4.30 GHz at ss_cold and 5.09 GHz at tt. The figures per corner
    are in the README.
 
-## Open
+4. Stage 1's spiral derived on the chain as the front end loads it. The three attempts above kept
+   stage 1's spiral at the value that the chain model derived from seitia_chain.sp alone, which no
+   longer held the wire loads that seitia_open puts on the chain's nets nor the drawn core's own
+   capacitance (spiral-derivation-loads.md). With both in the chain model the exact value at tt is
+   5.14 nH, and the damping rule, now bounding the damped spiral by the 5 nH limit, lowers it by a
+   factor of 0.84 to 4.32 nH, with the whole front end's step at 6.62 % overshoot at worst (ff_cold).
+   `signoff run signoff/seitia.toml` on commit 5c7ce41, core extracted, gave 4.14 GHz at ss_hot,
+   4.65 GHz at ss_cold and 5.20 GHz at tt, with 55.2 dBOhm at worst (ff_hot_1v08), 1.35 dB of peaking
+   (ff_cold), 1.75 uA and every other row met.
 
-Attempt 3 keeps the transimpedance and noise rows met and leaves the bandwidth row short on the
-extracted core at ss_hot alone. That row stays in signoff/pending with its best figure. The analysis above is why a
-fourth resizing of this topology cannot close it: at the bandwidth limit the chain's
-gain-bandwidth product is set by the stage devices' extracted gate capacitance, and the only stages
-whose spirals can cancel a pole are ones with heavy feedback and little gain.
+## Met
+
+Attempt 4 meets the bandwidth row at every corner, with 3.5 % of margin at ss_hot. The analysis
+above still holds for the sizing: the chain's gain-bandwidth at ss_hot is close to its limit once the
+extracted devices carry their gate fringe, and the spiral now takes the damping budget that the
+pulse rows leave at ff_cold.
