@@ -124,9 +124,11 @@ def read_printed(text):
 def read_run(folder, bench, corner, bench_rows):
     """Figures of one signoff run folder, checked against the values that signoff judged."""
     run = Path(folder) / "spec" / bench / corner
-    log = run / "run.log"
-    if not log.is_file():
-        raise RunError(f"signoff left no run log in {run}")
+    # A command bench logs to command.log, a deck to run.log
+    logs = [run / name for name in ("run.log", "command.log") if (run / name).is_file()]
+    if len(logs) != 1:
+        raise RunError(f"signoff left no run log, or two of them, in {run}")
+    log = logs[0]
     figures = read_printed(log.read_text())
     if (run / "post.log").is_file():
         for name, value in read_printed((run / "post.log").read_text()).items():

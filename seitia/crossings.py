@@ -19,7 +19,8 @@ def block_benches(configured):
     chosen = list(BLOCK_BENCHES)
     for name, entry in configured.items():
         if "cell" in entry and name not in [bench for _, bench in chosen]:
-            chosen.append((entry["cell"], name))
+            cells = entry["cell"] if isinstance(entry["cell"], list) else [entry["cell"]]
+            chosen.append((", ".join(cells), name))
     missing = [bench for _, bench in chosen if bench not in configured]
     if missing:
         raise corners.ConfigError(f"the configuration has no bench {', '.join(missing)}")

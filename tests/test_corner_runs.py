@@ -112,3 +112,17 @@ def test_netlist_words_name_the_drawn_cells(tmp_path):
     assert corner_runs.netlists(config, tmp_path).startswith("with core extracted from its drawn layout")
     config.write_text('[[cell]]\nname = "loop"\n')
     assert corner_runs.netlists(config, tmp_path) == "on the schematic netlists"
+
+
+def test_command_bench_log_is_read(tmp_path):
+    row = corner_runs.Row("model_bandwidth", "model.bw_error_pct", "%", high=10)
+    run = tmp_path / "spec" / "model" / "tt"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("model: fitting at tt\nbw_error_pct = 0.5\n")
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nmodel_bandwidth,tt,0.5,%,schematic\n")
+    assert corner_runs.read_run(tmp_path, "model", "tt", [row])["bw_error_pct"] == 0.5
+
+
+def test_block_bench_with_a_list_of_cells_is_named_by_them():
+    configured = {"ac": {}, "startup": {}, "loop": {}, "model": {"cell": ["seitia_core", "seitia_spiral"]}}
+    assert ("seitia_core, seitia_spiral", "model") in crossings.block_benches(configured)
