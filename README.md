@@ -73,7 +73,11 @@ own capacitance, which moved it from 3.91 nH to 4.32 nH (doc/notes/spiral-deriva
 doc/notes/chain-gain-bandwidth.md). The offset loop was rescaled in the same work so that its
 crossing stays within 50 to 200 kHz at every corner (doc/notes/offset-loop-ota.md).
 
-CROSSINGS_PARAGRAPH
+The third crossing, ff_cold_wcs (fast transistors, 1.32 V, -40 C, slow passives), is not a corner
+of the configuration. There the ac, startup, loop and model testbenches meet every row that they
+print: 62.10 dBOhm, 4.84 GHz, no peaking, a start-up ratio of 1, 60.7 degrees and a model bandwidth
+error of 0.09 % (`make crossings` on commit 05614e0, with the circuits of 5c7ce41, doc/crossings.md).
+The noise, supply and pulse testbenches were not run there.
 
 ## Getting started
 
