@@ -251,10 +251,11 @@ a transistor of its own, and the kit's model divides the outer gate fringe (cfrw
 count, so a single finger carries more fringe per um than a many-finger instance. In a hand ngspice
 run at tt (drain at 0.6 V, gate at 0.55 V) on an earlier sizing, a stage 1 device as 64 single
 fingers, as extracted, had 77 fF of gate-drain capacitance against 65 fF as the schematic's one
-instance of 64 fingers. The chain search carries this as extra capacitance per um of device width: 0.205 fF/um from gate to
-drain and 0.19 fF/um from gate to source for the NMOS gain devices, and 0.095 fF/um from gate to
-drain for the PMOS bleeds. The bandwidth still falls from
-5.22 GHz on the schematic to 3.59 GHz extracted at ss_hot.
+instance of 64 fingers. The chain search and the chain model (seitia/core_loads.py) carry this as extra capacitance per um of
+device width: 0.205 fF/um from gate to drain and 0.19 fF/um from gate to source for the NMOS gain
+devices, and 0.095 fF/um from gate to drain for the PMOS bleeds. With the spiral at 3.91 nH the
+bandwidth fell from 5.22 GHz on the schematic to 3.59 GHz extracted at ss_hot (commit 1f7b9ee), and
+the spiral derived with this capacitance in the chain model brought it back to 4.14 GHz.
 
 ## Testbenches
 
