@@ -41,21 +41,21 @@ def _chain_nets(circuits):
 
 
 def top_level_loads(circuits):
-    """(name, chain net, fF) of each wire load that seitia_open puts on a main chain net."""
+    """(name, node, node, fF) of each wire load that seitia_open puts on the main chain's nets."""
     circuits = pathlib.Path(circuits)
-    nets = _chain_nets(circuits)
+    nets = dict(_chain_nets(circuits), vss="vss")
     top = read_subckts(circuits / "seitia.sp")["seitia_open"]
     loads = []
     for instance in top.instances:
-        if instance.model != WIRE_MODEL or instance.nodes[1] != "vss" or instance.nodes[0] not in nets:
+        if instance.model != WIRE_MODEL or not all(node in nets for node in instance.nodes[:2]):
             continue
-        port = nets[instance.nodes[0]]
-        if port in ("vdd", "vss"):
+        ports = [nets[node] for node in instance.nodes[:2]]
+        if all(port in ("vdd", "vss") for port in ports):
             continue
         match = re.fullmatch(r"(\d+(?:\.\d+)?)f", instance.params.get("c", ""))
         if not match:
             raise ModelError(f"{instance.name} has no capacitance in fF")
-        loads.append((instance.name, port, "vss", float(match.group(1))))
+        loads.append((instance.name, ports[0], ports[1], float(match.group(1))))
     if not loads:
         raise ModelError("seitia_open puts no wire load on the main chain")
     return loads
@@ -83,10 +83,11 @@ def drawn_core_loads(circuits):
     return loads
 
 
-def load_chain(circuits):
-    """Add both sets of loads to the copy of seitia_chain.sp in circuits, and return them."""
+def load_chain(circuits, drawn=True):
+    """Add the top level's loads, and the drawn core's unless seitia.sp already carries them, to the
+    copy of seitia_chain.sp in circuits, and return them."""
     circuits = pathlib.Path(circuits)
-    loads = top_level_loads(circuits) + drawn_core_loads(circuits)
+    loads = top_level_loads(circuits) + (drawn_core_loads(circuits) if drawn else [])
     lines = [f"{name} {a} {b} {WIRE_MODEL} c={value:.3f}f" for name, a, b, value in loads]
     path = circuits / "seitia_chain.sp"
     text, count = re.subn(r"^\.ends seitia_chain", "\n".join(lines) + "\n.ends seitia_chain", path.read_text(),

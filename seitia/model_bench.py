@@ -15,7 +15,6 @@ from seitia import measure, model_fit, opread
 ROOT = Path(__file__).resolve().parents[1]
 MODEL_SOURCE = ROOT / "model" / "seitia_model.va"
 SAMPLES = 10
-INPUT_REST_V = "inp_v"
 SIGNAL_SWEEP = "dec 40 100k 40g"
 NOISE_SWEEP = "dec 40 1meg 10g"
 SUPPLY_SWEEP = "dec 40 100k 10g"

@@ -129,9 +129,8 @@ def _log_ratio(model, data):
 # Signal path
 
 def _signal_params(x):
-    x = np.clip(x, -60, 60)
     names = ("zt", "fl", "ql", "fn", "fp", "f1", "q1", "f2", "q2", "fa")
-    params = {name: float(np.exp(value)) for name, value in zip(names, np.delete(x, 5))}
+    params = {name: float(np.exp(value)) for name, value in zip(names, np.clip(np.delete(x, 5), -60, 60))}
     params["fz"] = float(1 / (2 * np.pi * x[5] * 1e-10)) if x[5] != 0 else math.inf
     return params
 

@@ -4,9 +4,12 @@ import importlib.util
 import json
 import math
 import pathlib
+import shutil
 
 import numpy as np
 import pytest
+
+from seitia import core_loads
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("chain_search", ROOT / "tools" / "chain_search.py")
@@ -77,21 +80,28 @@ def test_sizing_rules_on_hand_numbers():
     assert chain_search.rppd_length(1000.0, 2.0) == pytest.approx((1000 - 35) / 260 * 2.006)
 
 
-def test_layout_estimates_on_hand_numbers():
-    # d1 carries stage 1's 100 um drain, its 63.1 um bleed, stage 2's 50 um gate and one net of routing
-    stage = {"width_um": 100.0, "load_ohm": 400.0, "feedback_ohm": 200.0}
-    small = {"width_um": 50.0, "load_ohm": 10000.0, "feedback_ohm": 200.0}
-    sizing = {"stages": [stage, small, small], "density_ua_per_um": 20.0, "bleed_density_ua_per_um": 18.0}
-    nets = chain_search.layout_estimates(sizing)
-    net = chain_search.LAYOUT_NET_FF
-    assert nets["in"] == pytest.approx(chain_search.LAYOUT_GATE_FF * 100 + net)
-    expected = chain_search.LAYOUT_DRAIN_FF * 100 + chain_search.LAYOUT_BLEED_FF * 63.1 + chain_search.LAYOUT_GATE_FF * 50 + net
-    assert nets["d1"] == pytest.approx(expected, abs=0.01)
-    assert nets["d3"] == pytest.approx(chain_search.LAYOUT_DRAIN_FF * 50 + net)
-    # Stage 2's extra gate-drain capacitance lands between d1 and d2, in proportion to its width
-    split = {(a, b): value for a, b, value in chain_search.split_estimates(sizing)}
-    assert split[("d1", "d2")] == pytest.approx(chain_search.SPLIT_NMOS_GD_FF * 50)
-    assert split[("in", "vss")] == pytest.approx(chain_search.SPLIT_NMOS_GS_FF * 100)
+def test_layout_estimates_land_on_both_chains(tmp_path):
+    # Every drawn-core estimate goes on the main chain's nets and on the replica's
+    circuits = tmp_path / "circuits"
+    shutil.copytree(chain_search.CIRCUITS, circuits)
+    chain_search.add_layout_estimates(circuits)
+    text = (circuits / "seitia.sp").read_text()
+    value = core_loads.drawn_core_loads(circuits)[0][3]
+    assert f"XEinm inp vss cparasitic c={value:.2f}f" in text
+    assert f"XEinr inr vss cparasitic c={value:.2f}f" in text
+    assert "XSgd1m inp d1m cparasitic" in text and "XSgd1r inr d1r cparasitic" in text
+
+
+def test_derivation_reads_the_estimates_once(tmp_path):
+    # With the estimates in seitia.sp, the chain model takes them from there and adds no second set
+    circuits = tmp_path / "circuits"
+    shutil.copytree(chain_search.CIRCUITS, circuits)
+    chain_search.add_layout_estimates(circuits)
+    loads = core_loads.load_chain(circuits, drawn=False)
+    names = [name.lower() for name, *_ in loads]
+    assert "xsgd1m" in names and "xeinm" in names
+    assert not any(name.endswith("r") and name.startswith(("xe", "xs")) for name in names)
+    assert len(names) == len(set(names))
 
 
 def result(values, missing=0):

@@ -48,15 +48,6 @@ BOUNDS = {
     "spiral_3_nh": (0.3, 5.0),
 }
 
-# Wiring of the drawn core and the extracted fingers' extra fringe, as the chain model takes them
-LAYOUT_DRAIN_FF = core_loads.DRAIN_FF_PER_UM
-LAYOUT_BLEED_FF = core_loads.BLEED_FF_PER_UM
-LAYOUT_GATE_FF = core_loads.GATE_FF_PER_UM
-LAYOUT_NET_FF = core_loads.NET_FF
-SPLIT_NMOS_GD_FF = core_loads.SPLIT_NMOS_GD_FF_PER_UM
-SPLIT_NMOS_GS_FF = core_loads.SPLIT_NMOS_GS_FF_PER_UM
-SPLIT_PMOS_GD_FF = core_loads.SPLIT_PMOS_GD_FF_PER_UM
-
 # Judged figures
 BANDWIDTH_MIN_GHZ = 4.3
 BANDWIDTH_WEIGHT_DB = 10.0
@@ -167,45 +158,18 @@ def bleed_width(stage, density, bleed_density):
     return max(2.0, round(current / (bleed_density * 1e-6), 1))
 
 
-def layout_estimates(sizing):
-    """Wiring that the drawn core adds on each signal net, in fF, for the search alone."""
-    widths = [stage["width_um"] for stage in sizing["stages"]]
-    bleeds = [bleed_width(stage, sizing[DENSITY_FIELD], sizing[BLEED_FIELD]) for stage in sizing["stages"][:2]] + [0.0]
-    nets = {"in": LAYOUT_GATE_FF * widths[0] + LAYOUT_NET_FF}
-    for k in range(STAGES):
-        gate = LAYOUT_GATE_FF * widths[k + 1] if k + 1 < STAGES else 0.0
-        nets[f"d{k + 1}"] = LAYOUT_DRAIN_FF * widths[k] + LAYOUT_BLEED_FF * bleeds[k] + gate + LAYOUT_NET_FF
-    return nets
-
-
-def split_estimates(sizing):
-    """(gate, drain, fF) of the extra gate capacitance that the extracted fingers carry."""
-    widths = [stage["width_um"] for stage in sizing["stages"]]
-    bleeds = [bleed_width(stage, sizing[DENSITY_FIELD], sizing[BLEED_FIELD]) for stage in sizing["stages"][:2]]
-    gates, drains = ("in", "d1", "d2"), ("d1", "d2", "d3")
-    extra = []
-    for k in range(STAGES):
-        extra += [(gates[k], drains[k], SPLIT_NMOS_GD_FF * widths[k]), (gates[k], "vss", SPLIT_NMOS_GS_FF * widths[k])]
-    extra += [(drains[k], "vss", SPLIT_PMOS_GD_FF * bleeds[k]) for k in range(2)]
-    return extra
-
-
-def add_layout_estimates(folder, sizing):
+def add_layout_estimates(folder):
+    """Put the drawn core's estimated wiring and finger fringe on both chains in seitia_open."""
     path = Path(folder) / "seitia.sp"
     text = path.read_text()
-    lines = []
 
     def node(net, side):
         if net == "vss":
             return "vss"
         return {"in": "inp" if side == "m" else "inr"}.get(net, f"{net}{side}")
 
-    for net, value in layout_estimates(sizing).items():
-        for side in "mr":
-            lines.append(f"XE{net}{side} {node(net, side)} vss cparasitic c={value:.2f}f")
-    for k, (a, b, value) in enumerate(split_estimates(sizing)):
-        for side in "mr":
-            lines.append(f"XS{k}{side} {node(a, side)} {node(b, side)} cparasitic c={value:.2f}f")
+    lines = [f"{name}{side} {node(a, side)} {node(b, side)} cparasitic c={value:.2f}f"
+             for name, a, b, value in core_loads.drawn_core_loads(folder) for side in "mr"]
     text, count = re.subn(r"^\.ends seitia_open", "\n".join(lines) + "\n.ends seitia_open", text, flags=re.M)
     if count != 1:
         raise SizingError("seitia.sp has no single seitia_open")
@@ -255,9 +219,16 @@ def set_spirals(folder, inductances):
 # Judge one candidate
 
 def derive_spirals(folder, work, mode, sizing):
-    """The chain model's derived spirals at tt, with the sizing's own spiral where a stage has none."""
-    topology = read_topology(Path(folder))
-    run = chain_deck.simulate_corner(topology, corners.read_corners()["tt"], Path(work), Path(folder))
+    """The chain model's derived spirals at tt, with the sizing's own spiral where a stage has none.
+
+    The chain is loaded as make inductors loads it, from a copy, so that the front end's own runs
+    keep seitia_chain.sp as it is. With --layout the drawn core's estimate is already in seitia.sp.
+    """
+    loaded = Path(work) / "circuits"
+    shutil.copytree(folder, loaded)
+    core_loads.load_chain(loaded, drawn=False)
+    topology = read_topology(loaded)
+    run = chain_deck.simulate_corner(topology, corners.read_corners()["tt"], Path(work), loaded)
     derivations = chain_model.derive_inductances(topology, run, estimates=False)
     chosen = [SMALL_SPIRAL_NH] + [sizing[name] for name in SPIRAL_FIELDS]
     spirals, missing = [], 0
@@ -315,7 +286,7 @@ def evaluate(job):
         try:
             write_circuits(folder / "circuits", sizing)
             if layout:
-                add_layout_estimates(folder / "circuits", sizing)
+                add_layout_estimates(folder / "circuits")
             set_spirals(folder / "circuits", [SMALL_SPIRAL_NH * 1e-9] + [sizing[name] * 1e-9 for name in SPIRAL_FIELDS])
             spirals, missing = derive_spirals(folder / "circuits", folder / "derive", mode, sizing)
             set_spirals(folder / "circuits", spirals)
