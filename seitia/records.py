@@ -4,7 +4,6 @@ import argparse
 import json
 import math
 import shlex
-import subprocess
 import sys
 import textwrap
 import time as clock
@@ -20,7 +19,6 @@ BUILD = ROOT / "build" / "records"
 MODEL = "seitia_model"
 CARD = "seitia_fit"
 FILES = ("seitia_model.osdi", "model.lib", "fit.json")
-RUN_TIMEOUT_S = 900
 
 # Returns of the pulse train
 SEED = 7321
@@ -361,26 +359,15 @@ def run_deck(deck, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*.dat"):
         stale.unlink()
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
     began = clock.monotonic()
     try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                                timeout=RUN_TIMEOUT_S)
-    except FileNotFoundError as error:
-        raise RecordError("ngspice is not installed") from error
-    except subprocess.TimeoutExpired as error:
-        raise RecordError(f"{path} ran longer than {RUN_TIMEOUT_S} s") from error
-    seconds = clock.monotonic() - began
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    try:
-        opread.check_log(log, result.returncode, str(path))
+        log = opread.run_deck(deck, folder, name)
     except opread.SimulationError as error:
         raise RecordError(str(error)) from error
+    seconds = clock.monotonic() - began
     # ngspice goes on without a model that it could not load, so its absence is checked as well
     if "no such vector" in log.lower() or "unable to find definition of model" in log.lower():
-        raise RecordError(f"{path} did not simulate the model; see {folder / name}.log")
+        raise RecordError(f"{folder / name}.sp did not simulate the model; see {folder / name}.log")
     return seconds
 
 
