@@ -16,5 +16,6 @@ that node. A shaping node driven by a noise node alone is such a node. The same 
 ## Fix
 
 Each noise node in model/seitia_model.va is tied to inp by 1e-30 S, which moves no result. With
-the tie, the model's input-referred noise from `.noise` matched the density formula of
-seitia/model_fit.py within 2e-9 relative from 1 MHz to 10 GHz.
+the tie, in a hand ngspice run of the model as committed in 43e331d (not kept), the input-referred
+noise from `.noise` matched the density formula of seitia/model_fit.py within 2e-9 relative from
+1 MHz to 10 GHz.

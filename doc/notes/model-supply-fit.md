@@ -15,8 +15,8 @@ rise near 3 GHz fitted worse.
 
 The fit now follows the magnitude and weights the phase by 0.1, weights 1 MHz to 1 GHz three
 times over the band edges, stops at 3 GHz, and keeps the high-pass corner above 1 kHz so that no
-DC passes from vdd. In `signoff sim signoff/seitia.toml model` (every corner, on the model of
-this commit) every corner meets the acceptance. The largest gain is within 0.4 dB, and the gain
+DC passes from vdd. In `signoff sim signoff/seitia.toml model` (every corner, on the code of
+commit 43e331d) every corner meets the acceptance. The largest gain is within 0.4 dB, and the gain
 is within 0.8 dB of the transistors' from 1 MHz to 1 GHz. From 1 GHz to 3 GHz the model is off by
 1.2 dB (tt) to 6.5 dB (ss_cold_bcs), because the rise near 3 GHz is not modelled.
 

@@ -20,7 +20,8 @@ have left stage 1 with no derived spiral.
 seitia/core_loads.py adds both sets of loads to the chain that the model reads: the wire loads as
 seitia_open places them, and the drawn core's wiring and finger fringe from the fit of its
 extraction per um of device width (the same figures that tools/chain_search.py uses). `make
-inductors` now derives 5.14 nH exactly and 11.51 nH by equation 5.4 at tt. The 5 nH limit keeps a
+inductors` on the circuits of commit 3146cba derives 5.14 nH exactly and 11.52 nH by equation 5.4
+at tt (doc/inductors.md). The 5 nH limit keeps a
 spiral's self-resonance at 12 GHz or more, so it bounds the spiral that is built, and the damping
 factor is now lowered until the damped value lies within it and the whole front end's step
 overshoots by at most 6.8 % at every corner. That factor is 0.84, and stage 1's spiral is 4.32 nH,
