@@ -11,7 +11,7 @@ COMMIT = $(shell git rev-parse --short HEAD)
 TREE = $(shell test -z "$$(git status --porcelain --untracked-files=no)" && echo clean || echo changed)
 
 .PHONY: all deps pulse test inductors sensitivity crossings layout layout-png coupling wiring-fit signoff \
-	model pulse-train aggressor replica plots datasheet clean
+	model pulse-train aggressor replica plots datasheet clean mismatch-split
 
 all: pulse
 
@@ -33,6 +33,11 @@ test: deps
 # Derive the spirals and write the chain model's report
 inductors: deps
 	$(PYTHON) -m seitia.inductors --report doc/inductors.md
+
+# Run the ac bench over mismatch with one group of devices mismatched at a time
+mismatch-split: deps
+	$(PYTHON) -m seitia.mismatch_split --corner ff_hot_1v08 --report doc/mismatch-split.md \
+		--label "on $(COMMIT) ($(TREE))"
 
 # Move one factor at a time from tt and report the change in gain and bandwidth
 sensitivity: deps layout

@@ -16,23 +16,23 @@ STAGES = [
 ]
 STAGE_L = 0.13
 BIAS_MOS = {  # kind, w, l, fingers, drain, gate, source
-    "XM1": ("nmos", 5, 0.13, 2, "vref", "vref", "vss"),
-    "XM2": ("nmos", 20, 0.13, 8, "n2", "vref", "ns"),
+    "XM1": ("nmos", 20, 0.13, 8, "vref", "vref", "vss"),
+    "XM2": ("nmos", 80, 0.13, 32, "n2", "vref", "ns"),
     "XMt": ("nmos", 1, 0.5, 1, "otail", "vbn", "vss"),
     "XMa": ("nmos", 2, 1, 1, "da", "n2", "otail"),
     "XMb": ("nmos", 2, 1, 1, "vpgo", "vref", "otail"),
     "XMn": ("nmos", 10, 0.5, 2, "vbn", "vbn", "vss"),
     "XS2": ("nmos", 2, 0.5, 1, "sense", "vbn", "vss"),
     "XS3": ("nmos", 1, 0.5, 1, "vpg", "sense", "vss"),
-    "XM3": ("pmos", 20, 1, 4, "vref", "vpg", "vdd"),
+    "XM3": ("pmos", 80, 1, 16, "vref", "vpg", "vdd"),
     "XM4": ("pmos", 20, 1, 4, "n2", "vpg", "vdd"),
     "XMc": ("pmos", 1, 2, 1, "da", "da", "vdd"),
     "XMd": ("pmos", 1, 2, 1, "vpgo", "da", "vdd"),
     "XM5": ("pmos", 4.3, 1, 1, "vbn", "vpg", "vdd"),
     "XS1": ("pmos", 0.3, 10, 1, "sense", "vss", "vdd"),
 }
-BIAS_RB = (2, 6.256)  # rppd from ns to vss
-BIAS_CAPS = {"XC1": (36, 36, "vbn", "vss"), "XC2": (20, 20, "vref", "vss"), "XCc": (20, 20, "vpgo", "vdd")}
+BIAS_RB = (2, 10.85)  # rppd from ns to vss
+BIAS_CAPS = {"XC1": (36, 36, "vbn", "vss"), "XC2": (20, 20, "vref", "vss"), "XCc": (40, 40, "vpgo", "vdd")}
 DUMMY_CAP = (10, 10)  # at inr
 
 DUMMIES = 2  # dummy fingers at each end of a gain device

@@ -25,7 +25,10 @@ from seitia.stage_model import (
 # Derivation
 CEILING_H = 20e-9
 DAMPING_TARGET = 0.65
-OVERSHOOT_LIMIT_PCT = 6.8
+# The step may overshoot by 8 % at its worst corner rather than the 6.8 % of a lone pair at a
+# damping of 0.65, because over mismatch the bandwidth at ss_hot binds first. The peaking and pulse
+# rows, which this limit serves, hold at every corner and sample.
+OVERSHOOT_LIMIT_PCT = 8.0
 FACTOR_STEP = 0.01
 FACTOR_STEPS = 99
 FACINGS = ("input", "drain")
