@@ -24,3 +24,12 @@ After the offset loop was rescaled, the signoff run on commit 71faa7a found the 
 the largest gain at ss_cold_bcs, although it was within 0.9 dB everywhere in the band. Both paths
 are now scaled after the shape fit so that the model's largest gain from 1 MHz to 1 GHz equals the
 transistors', and the 3 dB acceptance over the band still applies.
+
+## A notch at the band edge
+
+On commit 0701d66 the fit failed at ff_hot, 6.18 dB off at worst against the 3 dB acceptance
+(`signoff run signoff/seitia.toml`). The worst of the ten samples there (sample 8) has a notch of
+-64 dB at 1 GHz, where the common and mismatch paths cancel, and rises to -38 dB at 3 GHz. The
+model cannot follow that rise, and fitting up to 3 GHz pulled it 5 dB above the notch. The fit now
+stops at 1.2 GHz, just above the acceptance band, which is unchanged. Refitted from the same run's
+data, sample 8 is 2.2 dB off at worst and the other nine samples 0.3 to 1.2 dB.
