@@ -18,6 +18,14 @@ SPLIT_NMOS_GD_FF_PER_UM = 0.205
 SPLIT_NMOS_GS_FF_PER_UM = 0.19
 SPLIT_PMOS_GD_FF_PER_UM = 0.095
 
+# Capacitance that the low-gain and power-down switches will add, fF on each chain's node
+# A switch on a 0.5 to 0.7 V node has 0.15 to 0.2 V of overdrive, about 400 Ohm per 100 um at ss, and
+# 0.47 fF per um of width on each side when off. The low-gain step needs about 200 um on d1 and d2
+# and half that for the shunt between d3m and d3r, power-down puts nothing on inp, and a sleeping
+# channel adds about 35 fF to each shared output.
+MODE_BUDGET_FF = {"in": 0.0, "d1": 100.0, "d2": 100.0, "d3": 50.0}
+MODE_OUTPUT_FF = 35.0
+
 WIRE_MODEL = "cparasitic"
 WIDTH = re.compile(r"^(\d+(?:\.\d+)?)u$")
 
@@ -83,11 +91,17 @@ def drawn_core_loads(circuits):
     return loads
 
 
-def load_chain(circuits, drawn=True):
-    """Add the top level's loads, and the drawn core's unless seitia.sp already carries them, to the
-    copy of seitia_chain.sp in circuits, and return them."""
+def mode_loads(budget=None):
+    """(name, node, node, fF) of the modes' budget on the chain's ports."""
+    budget = MODE_BUDGET_FF if budget is None else budget
+    return [(f"XMode{port}", port, "vss", value) for port, value in budget.items() if value > 0]
+
+
+def load_chain(circuits, drawn=True, modes=False):
+    """Add the top level's loads, the drawn core's unless seitia.sp already carries them, and with
+    modes the modes' budget, to the copy of seitia_chain.sp in circuits, and return them."""
     circuits = pathlib.Path(circuits)
-    loads = top_level_loads(circuits) + (drawn_core_loads(circuits) if drawn else [])
+    loads = top_level_loads(circuits) + (drawn_core_loads(circuits) if drawn else []) + (mode_loads() if modes else [])
     lines = [f"{name} {a} {b} {WIRE_MODEL} c={value:.3f}f" for name, a, b, value in loads]
     path = circuits / "seitia_chain.sp"
     text, count = re.subn(r"^\.ends seitia_chain", "\n".join(lines) + "\n.ends seitia_chain", path.read_text(),

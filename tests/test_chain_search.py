@@ -74,8 +74,8 @@ def test_sizing_rules_on_hand_numbers():
     stage = {"width_um": 100.0, "load_ohm": 400.0, "feedback_ohm": 200.0}
     assert chain_search.bleed_width(stage, 20.0, 18.0) == pytest.approx(63.1, abs=0.05)
     # At the reference density the constant-gm cell keeps its 950 ohm, and a higher density needs less
-    assert chain_search.reference_ohm(19.4) == pytest.approx(950.0)
-    assert chain_search.reference_ohm(2 * 19.4) == pytest.approx(950.0 * 2 ** -0.63)
+    assert chain_search.reference_ohm(19.4) == pytest.approx(chain_search.REFERENCE_OHM)
+    assert chain_search.reference_ohm(2 * 19.4) == pytest.approx(chain_search.REFERENCE_OHM * 2 ** -0.63)
     # A 1 kOhm rppd, 2 um wide, is about 7.4 squares beside its two 17.5 ohm heads
     assert chain_search.rppd_length(1000.0, 2.0) == pytest.approx((1000 - 35) / 260 * 2.006)
 
@@ -90,6 +90,18 @@ def test_layout_estimates_land_on_both_chains(tmp_path):
     assert f"XEinm inp vss cparasitic c={value:.2f}f" in text
     assert f"XEinr inr vss cparasitic c={value:.2f}f" in text
     assert "XSgd1m inp d1m cparasitic" in text and "XSgd1r inr d1r cparasitic" in text
+
+
+def test_mode_budget_lands_on_both_chains_and_outputs(tmp_path):
+    circuits = tmp_path / "circuits"
+    shutil.copytree(chain_search.CIRCUITS, circuits)
+    chain_search.add_mode_budget(circuits)
+    text = (circuits / "seitia.sp").read_text()
+    budget = core_loads.MODE_BUDGET_FF
+    assert f"XModed1m d1m vss cparasitic c={budget['d1']:.2f}f" in text
+    assert f"XModed3r d3r vss cparasitic c={budget['d3']:.2f}f" in text
+    assert f"XModeoutp outp vss cparasitic c={core_loads.MODE_OUTPUT_FF:.2f}f" in text
+    assert text.index("XModeoutn") < text.index(".ends seitia_open")
 
 
 def test_derivation_reads_the_estimates_once(tmp_path):

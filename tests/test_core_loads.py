@@ -40,3 +40,21 @@ def test_missing_main_chain_fails(tmp_path):
     core.write_text(core.read_text().replace("Xmain ", "Xother "))
     with pytest.raises(ModelError):
         core_loads.top_level_loads(circuits)
+
+
+def test_mode_budget_lands_on_chain_ports():
+    loads = {a: (b, value) for _, a, b, value in core_loads.mode_loads()}
+    chain = read_subckts(CIRCUITS / "seitia_chain.sp")["seitia_chain"]
+    assert set(loads) <= set(chain.ports)
+    assert all(b == "vss" and value > 0 for b, value in loads.values())
+
+
+def test_mode_budget_is_added_only_when_asked(tmp_path):
+    circuits = tmp_path / "circuits"
+    shutil.copytree(CIRCUITS, circuits)
+    plain = {name for name, *_ in core_loads.load_chain(circuits)}
+    shutil.rmtree(circuits)
+    shutil.copytree(CIRCUITS, circuits)
+    loaded = {name for name, *_ in core_loads.load_chain(circuits, modes=True)}
+    assert not any(name.startswith("XMode") for name in plain)
+    assert loaded - plain == {name for name, *_ in core_loads.mode_loads()}

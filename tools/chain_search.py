@@ -1,14 +1,14 @@
 """Chain sizing search with derived spirals
 
-    python3 tools/chain_search.py START.json GENERATIONS OUT.json [--derive first|all] [--layout] [--workers N] [--seed S]
+    python3 tools/chain_search.py START.json GENERATIONS OUT.json [--derive first|all] [--layout] [--modes] [--workers N] [--seed S]
 
 A sizing file names, for each of the three stages, the device width, load and feedback resistances,
 the density that the bias holds the stage devices at, and the density of the bleeds at the lowest
 headroom, and the spirals of stages 2 and 3, which are used where a stage has no derived spiral.
-Each candidate is written into a copy of circuits/, with --layout the drawn core's
-estimated wiring is added to each signal net, its spirals are derived by the chain model at tt, and
-the whole front end is simulated at every corner of signoff/seitia.toml and at the crossing
-ff_cold_wcs. The score is the least
+Each candidate is written into a copy of circuits/. With --layout the drawn core's estimated wiring
+is added to each signal net, and with --modes the modes' capacitance budget. Its spirals are derived
+by the chain model at tt, and the whole front end is simulated at every corner of signoff/seitia.toml
+and at the crossing ff_cold_wcs. The score is the least
 transimpedance over the configuration's corners, with penalties for bandwidth, peaking, noise,
 supply current at tt and a stage left without a derived spiral.
 """
@@ -62,7 +62,9 @@ RSIL_SHARE = 0.15
 FINGER_UM = 2.5
 BLEED_HEADROOM_V = 0.38
 SMALL_SPIRAL_NH = 0.3
-REFERENCE_OHM = 950.0
+# The bias copy at 16 times its mirror's density needs 1.70 times the first bias's resistor, so the
+# law fitted on that bias keeps its exponent and takes today's XRB at 23.3 uA/um
+REFERENCE_OHM = 1619.0
 REFERENCE_DENSITY_UA = 19.4
 DENSITY_EXPONENT = 0.63
 
@@ -176,6 +178,19 @@ def add_layout_estimates(folder):
     path.write_text(text)
 
 
+def add_mode_budget(folder):
+    """Put the modes' capacitance budget on both chains and on the outputs in seitia_open."""
+    path = Path(folder) / "seitia.sp"
+    lines = [f"{name}{side} {'inp' if side == 'm' else 'inr'} vss cparasitic c={value:.2f}f" if port == "in"
+             else f"{name}{side} {port}{side} vss cparasitic c={value:.2f}f"
+             for name, port, _, value in core_loads.mode_loads() for side in "mr"]
+    lines += [f"XModeout{side} out{side} vss cparasitic c={core_loads.MODE_OUTPUT_FF:.2f}f" for side in "pn"]
+    text, count = re.subn(r"^\.ends seitia_open", "\n".join(lines) + "\n.ends seitia_open", path.read_text(), flags=re.M)
+    if count != 1:
+        raise SizingError("seitia.sp has no single seitia_open")
+    path.write_text(text)
+
+
 def reference_ohm(density):
     return REFERENCE_OHM * (REFERENCE_DENSITY_UA / density) ** DENSITY_EXPONENT
 
@@ -279,7 +294,7 @@ def judged_corners(locked=False):
 
 
 def evaluate(job):
-    vector, mode, layout, locked, label = job
+    vector, mode, layout, locked, modes, label = job
     sizing = from_vector(vector)
     with tempfile.TemporaryDirectory(prefix=f"chain_search_{label}_") as folder:
         folder = Path(folder)
@@ -287,6 +302,8 @@ def evaluate(job):
             write_circuits(folder / "circuits", sizing)
             if layout:
                 add_layout_estimates(folder / "circuits")
+            if modes:
+                add_mode_budget(folder / "circuits")
             set_spirals(folder / "circuits", [SMALL_SPIRAL_NH * 1e-9] + [sizing[name] * 1e-9 for name in SPIRAL_FIELDS])
             spirals, missing = derive_spirals(folder / "circuits", folder / "derive", mode, sizing)
             set_spirals(folder / "circuits", spirals)
@@ -342,6 +359,7 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--step", type=float, default=0.08, help="starting step, in natural log of each size")
     parser.add_argument("--layout", action="store_true", help="add the drawn core's estimated wiring to each net")
+    parser.add_argument("--modes", action="store_true", help="add the modes' capacitance budget to the chains and outputs")
     parser.add_argument("--locked", action="store_true", help="judge the transimpedance at the locked corners alone")
     parser.add_argument("--bandwidth", type=float, default=BANDWIDTH_MIN_GHZ, help="least bandwidth at any corner, GHz")
     parser.add_argument("--bandwidth-weight", type=float, default=BANDWIDTH_WEIGHT_DB, help="penalty per GHz short, dB")
@@ -362,7 +380,7 @@ def main(argv=None):
             draws = rng.standard_normal((POPULATION, mean.size))
             draws[0] = 0
             points = np.clip(mean + step * np.sqrt(spread) * draws, low, high)
-            results = list(pool.map(evaluate, [(np.exp(p), args.derive, args.layout, args.locked, f"{generation}_{i}") for i, p in enumerate(points)]))
+            results = list(pool.map(evaluate, [(np.exp(p), args.derive, args.layout, args.locked, args.modes, f"{generation}_{i}") for i, p in enumerate(points)]))
             scores = np.array([score(r) for r in results])
             order = np.argsort(-scores)
             if scores[order[0]] > best[0]:
