@@ -43,7 +43,7 @@ mismatch-split: deps
 sensitivity: deps layout
 	$(PYTHON) -m seitia.sensitivity --report doc/sensitivity.md
 
-# Run each block's shortest bench at the crossings that the locked corners leave out
+# Run every bench that prints a row at the crossings that the locked corners leave out
 crossings: deps layout
 	$(PYTHON) -m seitia.crossings --report doc/crossings.md
 

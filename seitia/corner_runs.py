@@ -30,6 +30,7 @@ class Row:
     low: float = None
     high: float = None
     stretch: bool = False
+    samples: int = 0
 
     def limit(self):
         parts = []
@@ -38,6 +39,10 @@ class Row:
         if self.high is not None:
             parts.append(f"at most {self.high:g}")
         return " and ".join(parts) + (f" {self.unit}" if self.unit else "")
+
+    def worst(self, values):
+        """The value of a sampled row that lies furthest on the wrong side of its limit."""
+        return min(values) if self.low is not None else max(values)
 
     def meets(self, value):
         if not math.isfinite(value):
@@ -52,6 +57,7 @@ class BenchRun:
     figures: dict
     command: str
     misses: list
+    sampled: dict = None
 
 
 # Write the generated configuration
@@ -79,7 +85,8 @@ def rows(path=GENERATED, root=ROOT):
         if "min" not in entry and "max" not in entry:
             raise corners.ConfigError(f"row {entry['name']} has neither min nor max")
         found[entry["name"]] = Row(entry["name"], entry["figure"], entry.get("unit", ""),
-                                   entry.get("min"), entry.get("max"), bool(entry.get("stretch", False)))
+                                   entry.get("min"), entry.get("max"), bool(entry.get("stretch", False)),
+                                   int(entry.get("samples", 0)))
     return found
 
 
@@ -121,8 +128,11 @@ def read_printed(text):
     return found
 
 
-def read_run(folder, bench, corner, bench_rows):
-    """Figures of one signoff run folder, checked against the values that signoff judged."""
+def read_run(folder, bench, corner, bench_rows, sampled=None):
+    """Figures of one signoff run folder, checked against the values that signoff judged.
+
+    A row with samples is judged at each sample, and its worst value goes into sampled by name.
+    """
     run = Path(folder) / "spec" / bench / corner
     # A command bench logs to command.log, a deck to run.log
     logs = [run / name for name in ("run.log", "command.log") if (run / name).is_file()]
@@ -143,6 +153,15 @@ def read_run(folder, bench, corner, bench_rows):
             judged = {(item["row"], item["where"]): float(item["value"]) for item in csv.DictReader(handle)}
     for row in bench_rows:
         figure = row.figure.split(".", 1)[1]
+        if row.samples:
+            values = [value for (name, where), value in judged.items()
+                      if name == row.name and where.startswith(f"{corner} sample ")]
+            if len(values) != row.samples:
+                raise RunError(f"signoff judged {len(values)} samples of row {row.name} at {corner}, "
+                               f"not {row.samples}; see {log}")
+            if sampled is not None:
+                sampled[row.name] = row.worst(values)
+            continue
         if figure not in figures or not math.isfinite(figures[figure]):
             raise RunError(f"{bench} at {corner} printed no usable {figure}; see {log}")
         if (row.name, corner) not in judged:
@@ -173,12 +192,18 @@ def summary_count(printout, bench, corner):
 
 # Run one bench at one corner
 
-def run_bench(bench, corner, path=GENERATED, root=ROOT, all_rows=None):
-    """`signoff sim` of one bench at one corner, on one core, into a folder of its own."""
+def run_bench(bench, corner, path=GENERATED, root=ROOT, all_rows=None, samples=True):
+    """`signoff sim` of one bench at one corner, on one core, into a folder of its own.
+
+    Without samples the rows that have samples are left out, and only the nominal device runs.
+    """
     all_rows = rows(path, root) if all_rows is None else all_rows
-    bench_rows = [row for row in all_rows.values() if row.figure.split(".", 1)[0] == bench]
+    bench_rows = [row for row in all_rows.values() if row.figure.split(".", 1)[0] == bench
+                  and (samples or not row.samples)]
     out = RUNS / f"{bench}.{corner}"
     command = ["signoff", "sim", str(path), bench, "--corner", corner, "-j", "1", "--out", str(out)]
+    if not samples:
+        command += ["--samples", "0"]
     text = " ".join(command)
     print(f"running {text}", flush=True)
     try:
@@ -189,17 +214,19 @@ def run_bench(bench, corner, path=GENERATED, root=ROOT, all_rows=None):
     if result.returncode not in (0, 1):
         raise RunError(f"{text} stopped with code {result.returncode}:\n{printout}")
 
-    figures = read_run(root / out, bench, corner, bench_rows)
+    sampled = {}
+    figures = read_run(root / out, bench, corner, bench_rows, sampled)
     count = summary_count(printout, bench, corner)
     if count != len(figures):
         raise RunError(f"signoff read {count} figures of {bench} at {corner}, but the logs hold {len(figures)}")
-    misses = [row for row in bench_rows if not row.meets(figures[row.figure.split(".", 1)[1]])]
+    misses = [row for row in bench_rows
+              if not row.meets(sampled[row.name] if row.samples else figures[row.figure.split(".", 1)[1]])]
 
     # signoff exits with 1 exactly when a gating row misses, so any other exit means a failed run
     expected = 1 if any(not row.stretch for row in misses) else 0
     if result.returncode != expected:
         raise RunError(f"{text} exited with {result.returncode}, but the figures read give {expected}:\n{printout}")
-    return BenchRun(bench, corner, figures, text, misses)
+    return BenchRun(bench, corner, figures, text, misses, sampled)
 
 
 # Name the run

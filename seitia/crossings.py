@@ -1,4 +1,4 @@
-"""Block benches at the crossings"""
+"""Benches at the crossings"""
 
 import argparse
 import sys
@@ -6,7 +6,7 @@ from pathlib import Path
 
 from seitia import corner_runs, corners
 
-# Shortest bench of each block
+# Block benches, listed first
 BLOCK_BENCHES = (
     ("main and replica chains, buffer", "ac"),
     ("bias", "startup"),
@@ -14,13 +14,17 @@ BLOCK_BENCHES = (
 )
 
 
-def block_benches(configured):
-    """The fixed block benches, then every configured bench that names a cell of its own."""
+def block_benches(configured, row_benches=()):
+    """The fixed block benches, then every configured bench that names a cell of its own or prints a row."""
     chosen = list(BLOCK_BENCHES)
     for name, entry in configured.items():
-        if "cell" in entry and name not in [bench for _, bench in chosen]:
+        if name in [bench for _, bench in chosen]:
+            continue
+        if "cell" in entry:
             cells = entry["cell"] if isinstance(entry["cell"], list) else [entry["cell"]]
             chosen.append((", ".join(cells), name))
+        elif name in row_benches:
+            chosen.append(("whole front end", name))
     missing = [bench for _, bench in chosen if bench not in configured]
     if missing:
         raise corners.ConfigError(f"the configuration has no bench {', '.join(missing)}")
@@ -28,9 +32,11 @@ def block_benches(configured):
 
 
 def figure_table(bench, crossing_names, runs, all_rows):
-    """Markdown lines of one bench: every figure at every crossing, judged where a row names it."""
+    """Markdown lines of one bench: every figure at every crossing, judged where a row names it, then the
+    worst sample of each row that has samples."""
     by_figure = {row.figure.split(".", 1)[1]: row for row in all_rows.values()
-                 if row.figure.split(".", 1)[0] == bench}
+                 if row.figure.split(".", 1)[0] == bench and not row.samples}
+    sampled_rows = [row for row in all_rows.values() if row.figure.split(".", 1)[0] == bench and row.samples]
     names = list(runs[crossing_names[0]].figures)
     for name in crossing_names[1:]:
         names += [figure for figure in runs[name].figures if figure not in names]
@@ -51,6 +57,14 @@ def figure_table(bench, crossing_names, runs, all_rows):
         if row is not None:
             label = f"{row.name}, {row.limit()}" + (" (stretch)" if row.stretch else "")
         lines.append(f"| {figure} | {label} | " + " | ".join(cells) + " |")
+    for row in sampled_rows:
+        cells = []
+        for name in crossing_names:
+            value = (runs[name].sampled or {}).get(row.name)
+            cells.append("not run" if value is None else f"{value:.4g}, {'met' if row.meets(value) else 'missed'}")
+        label = f"{row.name}, {row.limit()}" + (" (stretch)" if row.stretch else "")
+        figure = row.figure.split(".", 1)[1]
+        lines.append(f"| {figure}, worst of {row.samples} samples | {label} | " + " | ".join(cells) + " |")
     return lines
 
 
@@ -64,7 +78,7 @@ def report(crossing_list, chosen, runs, all_rows, commit, netlist_words="on the 
         "",
         "The locked corners pair slow transistors with slow passives at 1.08 V and fast transistors with fast "
         "passives at 1.32 V. The three crossings below take the combinations that they leave out, and each "
-        "block's shortest testbench is run once at each of them.",
+        "testbench below is run once at each of them.",
         "",
         "| Crossing | Transistors | Supply (V) | Temperature (C) | Passives (res, cap, hbt) |",
         "|---|---|---|---|---|",
@@ -74,12 +88,15 @@ def report(crossing_list, chosen, runs, all_rows, commit, netlist_words="on the 
               for corner in crossing_list]
     lines += ["", "| Block | Testbench |", "|---|---|"]
     lines += [f"| {block} | {bench} |" for block, bench in chosen]
-    lines += ["", "The noise, supply, pulse, power, extension, offset and linearity testbenches were not run at "
-              "the crossings. A figure with a row is judged against that row's limit in the locked limits file, "
-              "and a figure without one (headroom, intermediate values) is listed as printed."]
+    lines += ["", "Every testbench that prints a row is run, each with the mismatch samples that its rows take. A "
+              "figure with a row is judged against that row's limit, and a figure without one (headroom, "
+              "intermediate values) is listed as printed. A row with samples gives its worst sample."]
 
     # Misses first, then every figure
-    misses = [(name, bench, row, runs[(bench, name)].figures[row.figure.split(".", 1)[1]])
+    def judged(run, row):
+        return run.sampled[row.name] if row.samples else run.figures[row.figure.split(".", 1)[1]]
+
+    misses = [(name, bench, row, judged(runs[(bench, name)], row))
               for _, bench in chosen for name in names for row in runs[(bench, name)].misses]
     lines += ["", "## Misses", ""]
     if misses:
@@ -101,7 +118,7 @@ def report(crossing_list, chosen, runs, all_rows, commit, netlist_words="on the 
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Run each block's shortest bench at the crossings.")
+    parser = argparse.ArgumentParser(description="Run every bench that prints a row at the crossings.")
     parser.add_argument("--report", type=Path, required=True, help="Markdown page to write")
     args = parser.parse_args(argv)
 
@@ -109,8 +126,8 @@ def main(argv=None):
         commit = corner_runs.commit_label()
         corner_runs.generate()
         crossing_list = corners.crossings(corners.read_corners())
-        chosen = block_benches(corner_runs.benches())
         all_rows = corner_runs.rows()
+        chosen = block_benches(corner_runs.benches(), {row.figure.split(".", 1)[0] for row in all_rows.values()})
 
         # One bench at one crossing at a time
         runs = {}
@@ -119,8 +136,8 @@ def main(argv=None):
                 run = corner_runs.run_bench(bench, corner.name, all_rows=all_rows)
                 runs[(bench, corner.name)] = run
                 for row in run.misses:
-                    print(f"  {row.name} missed at {corner.name}: {run.figures[row.figure.split('.', 1)[1]]:.4g} "
-                          f"{row.unit} ({row.limit()})", flush=True)
+                    value = run.sampled[row.name] if row.samples else run.figures[row.figure.split('.', 1)[1]]
+                    print(f"  {row.name} missed at {corner.name}: {value:.4g} {row.unit} ({row.limit()})", flush=True)
     except (corner_runs.RunError, corners.ConfigError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1

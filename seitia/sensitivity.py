@@ -72,11 +72,11 @@ def main(argv=None):
         all_rows = corner_runs.rows()
 
         # Run tt, then every step, one at a time
-        base = corner_runs.run_bench(BENCH, "tt", all_rows=all_rows)
+        base = corner_runs.run_bench(BENCH, "tt", all_rows=all_rows, samples=False)
         commands = [("tt", base.command)]
         runs = []
         for factor, corner in corners.sensitivity_steps(locked["tt"]):
-            run = corner_runs.run_bench(BENCH, corner.name, all_rows=all_rows)
+            run = corner_runs.run_bench(BENCH, corner.name, all_rows=all_rows, samples=False)
             commands.append((corner.name, run.command))
             runs.append((factor, corner, run.figures))
         table = changes(base.figures, runs)

@@ -126,3 +126,35 @@ def test_command_bench_log_is_read(tmp_path):
 def test_block_bench_with_a_list_of_cells_is_named_by_them():
     configured = {"ac": {}, "startup": {}, "loop": {}, "model": {"cell": ["seitia_core", "seitia_spiral"]}}
     assert ("seitia_core, seitia_spiral", "model") in crossings.block_benches(configured)
+
+
+def write_sampled_run(folder, values):
+    run = folder / "spec" / "ac" / "tt"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("zt_dbohm = 56.0\n")
+    lines = ["row,where,value,unit,netlist", "transimpedance,tt,56.0,dBOhm,schematic"]
+    lines += [f"transimpedance_mismatch,tt sample {k},{value},dBOhm,schematic" for k, value in enumerate(values, 1)]
+    (folder / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+
+
+def test_sampled_row_takes_its_worst_sample(tmp_path):
+    write_sampled_run(tmp_path, [55.6, 54.7, 56.1])
+    rows = [Row("transimpedance", "ac.zt_dbohm", "dBOhm", low=55),
+            Row("transimpedance_mismatch", "ac.zt_dbohm", "dBOhm", low=55, samples=3)]
+    sampled = {}
+    figures = corner_runs.read_run(tmp_path, "ac", "tt", rows, sampled)
+    assert figures["zt_dbohm"] == 56.0 and sampled == {"transimpedance_mismatch": 54.7}
+    assert Row("peaking_mismatch", "ac.peaking_db", "dB", high=2, samples=2).worst([1.1, 1.7]) == 1.7
+
+
+def test_sampled_row_with_missing_samples_fails(tmp_path):
+    write_sampled_run(tmp_path, [55.6, 54.7])
+    rows = [Row("transimpedance_mismatch", "ac.zt_dbohm", "dBOhm", low=55, samples=3)]
+    with pytest.raises(RunError, match="2 samples"):
+        corner_runs.read_run(tmp_path, "ac", "tt", rows, {})
+
+
+def test_block_benches_add_every_bench_with_a_row():
+    configured = {"ac": {}, "startup": {}, "loop": {}, "noise": {}, "pulse": {}, "load": {}}
+    chosen = crossings.block_benches(configured, {"ac", "noise", "pulse"})
+    assert [bench for _, bench in chosen] == ["ac", "startup", "loop", "noise", "pulse"]

@@ -41,3 +41,23 @@ The rule now judges the whole front end: `make inductors` runs the pulse testben
 every corner of signoff/seitia.toml on a copy of the project with the trial spirals, and lowers the
 factor only while the largest overshoot_pct exceeds 6.8 %. The chain model's own step is printed
 beside it. The chain search still judges the chain model's step, as an estimate while it sizes.
+
+## Third change: the limit rises to 8 %
+
+The 6.8 % limit cut stage 1's spiral to 0.84 of its exact 5.14 nH, and the bandwidth row over mismatch
+then missed at ss_hot. After the bias cure (mismatch-spread.md) the 20 samples at ss_hot spanned
+3.89 to 4.20 GHz with the extracted core and a 4.32 nH spiral. The spiral was swept on the whole front
+end with the core extracted, 20 samples at each corner:
+
+| Stage 1 spiral | Least bandwidth, ss_hot | Most peaking, ff_cold | Step overshoot, ff_cold |
+|---|---|---|---|
+| 4.32 nH | 3.89 GHz | | 6.6 % |
+| 4.5 nH | 4.01 GHz | 1.78 dB | 7.9 % |
+| 4.6 nH | 4.11 GHz | 1.98 dB | |
+| 4.9 nH | | 2.57 dB | |
+
+At 4.5 nH the pulse amplitude error is 0.61 dB at ff_cold and 0.75 dB at ss_cold_bcs against the
+1 dB row. The limit is therefore 8 %, which admits a factor of 0.875 (4.5 nH), and 4.6 nH is left
+out because its peaking keeps no margin over mismatch. `signoff run signoff/seitia.toml` on commit
+0701d66 met the bandwidth (4.011 GHz least over 140 samples) and peaking (1.776 dB) rows over
+mismatch with it.
