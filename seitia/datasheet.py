@@ -5,6 +5,7 @@ import csv
 import json
 import math
 import re
+import statistics
 import sys
 from pathlib import Path
 
@@ -215,6 +216,26 @@ def corners_table(rows, values, order):
     return table(["Row"] + list(order), body)
 
 
+def mismatch_table(rows, values, order):
+    """Least, mean and sigma of each sampled ac and noise row at every corner that ran it."""
+    body = []
+    for row, about in rows:
+        if not row.samples or bench_of(row) not in ("ac", "noise"):
+            continue
+        for corner in order:
+            found = [value for where, value in values.get(row.name, []) if where.startswith(f"{corner} sample ")]
+            if not found:
+                continue
+            outside = sum(not row.meets(value) for value in found)
+            least, mean = min(found), statistics.fmean(found)
+            sigma = statistics.stdev(found) if len(found) > 1 else 0.0
+            body.append([f"{about} ({row.unit})" if row.unit else about, corner, str(len(found)), number(least, 4),
+                         number(max(found), 4), number(mean, 4), number(sigma, 3), row.limit(), str(outside)])
+    if not body:
+        raise DatasheetError("the run holds no sampled ac or noise row")
+    return table(["Row", "Corner", "Samples", "Least", "Most", "Mean", "Sigma", "Limit", "Outside"], body)
+
+
 def headroom_table(spec, order, every):
     body = []
     for corner in order:
@@ -350,6 +371,7 @@ def build(spec=SPEC, stamp=STAMP, replica_path=REPLICA, root=ROOT):
         "commit": commit,
         "rows_table": rows_table(rows, values, pending, root / spec),
         "corners_table": corners_table(rows, values, order),
+        "mismatch_table": mismatch_table(rows, values, order),
         "extras_table": extras_table(root / spec, order),
         "headroom_table": headroom_table(root / spec, order, every),
         "poles_table": poles_table(fitted, order),

@@ -117,3 +117,14 @@ def test_supply_band_error_of_a_garbled_file_fails(tmp_path):
     (tmp_path / "model_supply.dat").write_text("1e6 0.01 1e6 0\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.supply_band_error(tmp_path, 1)
+
+
+def test_mismatch_table_gives_each_spread():
+    row = Row("transimpedance_mismatch", "ac.zt_dbohm", "dBOhm", low=55, samples=3)
+    values = {"transimpedance_mismatch": [("tt sample 1", 56.0), ("tt sample 2", 54.0), ("tt sample 3", 55.0)]}
+    text = datasheet.mismatch_table([(row, "Transimpedance")], values, ["tt", "ss_hot"])
+    print(text)
+    assert "| Transimpedance (dBOhm) | tt | 3 | 54 | 56 | 55 | 1 | at least 55 dBOhm | 1 |" in text
+    assert "ss_hot" not in text
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.mismatch_table([(row, "Transimpedance")], {}, ["tt"])
