@@ -184,7 +184,8 @@ def add_mode_budget(folder):
     lines = [f"{name}{side} {'inp' if side == 'm' else 'inr'} vss cparasitic c={value:.2f}f" if port == "in"
              else f"{name}{side} {port}{side} vss cparasitic c={value:.2f}f"
              for name, port, _, value in core_loads.mode_loads() for side in "mr"]
-    lines += [f"XModeout{side} out{side} vss cparasitic c={core_loads.MODE_OUTPUT_FF:.2f}f" for side in "pn"]
+    if core_loads.MODE_OUTPUT_FF > 0:
+        lines += [f"XModeout{side} out{side} vss cparasitic c={core_loads.MODE_OUTPUT_FF:.2f}f" for side in "pn"]
     text, count = re.subn(r"^\.ends seitia_open", "\n".join(lines) + "\n.ends seitia_open", path.read_text(), flags=re.M)
     if count != 1:
         raise SizingError("seitia.sp has no single seitia_open")

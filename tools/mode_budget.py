@@ -1,6 +1,7 @@
 """The ac bench with the modes' capacitance budget on the extracted core
 
     python3 tools/mode_budget.py [--corner ss_hot,ff_hot_1v08] [--samples 20] [-j 1] [--scale 1]
+                                 [--budget in=0,d1=20,d2=0,d3=0,out=0]
 
 The budget of seitia/core_loads.py (times --scale) is put on both chains' nodes and on the outputs in
 a copy of the project under build/mode_budget, and signoff simulates the ac bench there with the
@@ -23,7 +24,18 @@ from seitia import core_loads  # noqa: E402
 TREE = ROOT / "build" / "mode_budget"
 
 
-def write_tree(scale):
+def parse_budget(text):
+    """{node: fF} from "in=0,d1=20,...", where out is each output and the rest are chain ports."""
+    budget = {}
+    for item in text.split(","):
+        name, _, value = item.partition("=")
+        if name not in (*core_loads.MODE_BUDGET_FF, "out") or not value:
+            raise SystemExit(f"mode budget: cannot read {item!r}")
+        budget[name] = float(value)
+    return budget
+
+
+def write_tree(scale, budget=None):
     if TREE.exists():
         shutil.rmtree(TREE)
     TREE.mkdir(parents=True)
@@ -33,7 +45,10 @@ def write_tree(scale):
     (TREE / "build").mkdir()
     (TREE / "build" / "gds").symlink_to(ROOT / "build" / "gds")
 
-    # Scale the budget for this copy
+    # Set and scale the budget for this copy
+    if budget is not None:
+        core_loads.MODE_BUDGET_FF = {port: budget.get(port, 0.0) for port in core_loads.MODE_BUDGET_FF}
+        core_loads.MODE_OUTPUT_FF = budget.get("out", 0.0)
     core_loads.MODE_BUDGET_FF = {port: value * scale for port, value in core_loads.MODE_BUDGET_FF.items()}
     core_loads.MODE_OUTPUT_FF *= scale
     chain_search.add_mode_budget(TREE / "circuits")
@@ -46,12 +61,13 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, default=20)
     parser.add_argument("-j", "--jobs", type=int, default=1)
     parser.add_argument("--scale", type=float, default=1.0, help="multiply the budget")
+    parser.add_argument("--budget", type=parse_budget, help="fF on each node in place of the budget")
     args = parser.parse_args(argv)
     if not (ROOT / "build" / "gds" / "seitia_core.gds").is_file():
         print("mode budget: no build/gds/seitia_core.gds, run make layout first", file=sys.stderr)
         return 1
 
-    tree = write_tree(args.scale)
+    tree = write_tree(args.scale, args.budget)
     print(f"mode budget: {core_loads.MODE_BUDGET_FF} fF on each chain, {core_loads.MODE_OUTPUT_FF} fF on each output",
           flush=True)
     command = ["signoff", "sim", "signoff/seitia.toml", "ac", "--corner", args.corner, "--samples", str(args.samples),

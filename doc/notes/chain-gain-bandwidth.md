@@ -72,3 +72,60 @@ Attempt 4 meets the bandwidth row at every corner, with 3.5 % of margin at ss_ho
 above still holds for the sizing: the chain's gain-bandwidth at ss_hot is close to its limit once the
 extracted devices carry their gate fringe, and the spiral now takes the damping budget that the
 pulse rows leave at ff_cold.
+
+## Margin over mismatch
+
+Over 20 fixed-seed samples at every corner, the bias cure (mismatch-spread.md) and the 4.5 nH spiral
+(damping-rule.md) meet the bandwidth and peaking rows on every sample. The transimpedance row over
+mismatch still misses on 2 of 140 samples, both at ff_hot_1v08, where the nominal device has 0.29 dB
+of margin and the samples a sigma of 0.30 dB. Three attempts were made on it.
+
+1. The bias copy four times wider (commit 0701d66). `signoff run signoff/seitia.toml`, core
+   extracted, gave 54.67 dBOhm at worst (ff_hot_1v08, sample 4) against 54.16 dBOhm on commit 50ebefe,
+   with a sigma of 0.30 dB against 0.61 dB there.
+2. The bias copy eight times wider than the first sizing (XM1 40 um, XM2 160 um, XRB halved, XCc
+   56 um square), tried in a copy of the project on the schematic, because the bias is part of the
+   drawn core. `signoff sim signoff/seitia.toml ac --corner ff_hot_1v08 --samples 20 --schematic`
+   gave a sigma of 0.39 dB against 0.449 dB for commit 0701d66 on the same command, and 54.02 dBOhm at
+   worst against 53.75 dBOhm. The power bench at tt on the schematic gave 20.21 mW against 19.51 mW,
+   over the 20 mW limit.
+3. The chain resized for nominal margin at ff_hot_1v08 without losing bandwidth:
+   `python3 tools/chain_search.py tools/chain_sizing.json 30 build/modes/search_zt.json --layout
+   --bandwidth 3.65 --workers 2 --seed 3` on commit 3d68323. With the drawn core estimated, the
+   search gives today's sizing 54.84 dBOhm at ff_hot_1v08 and 3.64 GHz at ss_hot, where the extracted
+   core gives 55.29 dBOhm and 4.31 GHz, so its bandwidth floor was set at 3.65 GHz. Over 360
+   candidates it found no sizing that raised the least transimpedance without giving bandwidth back.
+   Its best scores traded 55.16 dBOhm for 3.29 GHz and 54.86 dBOhm for 3.37 GHz.
+
+The row therefore stands in signoff/pending with its best figure. A cure that leaves the power
+within 20 mW needs a reference whose error does not reach the stages multiplied, which the
+constant-gm loop does by its nature.
+
+## Margin for the modes
+
+The low-gain and power-down switches will put capacitance on the chain's nodes. Their budget,
+estimated from the switch sizes that the plan's findings 16 to 18 call for (seitia/core_loads.py),
+is 100 fF on each d1 and d2, 50 fF on each d3, none on the inputs and 35 fF on each output for one
+sleeping channel. Each figure is for one chain, and the replica carries the same.
+
+With that budget on today's circuit, `python3 tools/mode_budget.py --corner ss_hot,ff_hot_1v08
+--samples 0` on commit 3d68323 (core extracted) gives 2.09 GHz at ss_hot and 4.79 GHz at
+ff_hot_1v08, against 4.31 GHz and 5.59 GHz without it. A twentieth of the budget (`--scale 0.05`,
+6.25 fF on the chain nodes and 1.75 fF on each output) costs 0.10 GHz at ss_hot.
+
+The search for a chain that carries the budget, `python3 tools/chain_search.py
+tools/chain_sizing.json 15 build/modes/search_modes.json --layout --modes --bandwidth 4.4
+--workers 3 --seed 1`, and a longer one with a wider step (30 generations, `--step 0.2 --seed 2`),
+found at best 53.33 dBOhm with 2.48 GHz and 49.59 dBOhm with 2.81 GHz on the search's estimate,
+against 54.83 dBOhm and 2.00 GHz for today's sizing with the budget. No sizing within the search's
+current limit (16.4 mA at tt) comes near 4.4 GHz at ss_hot with the budget present, so the resize is
+out of reach with today's topology.
+
+In the plan's terms, the modes may take no capacitance on today's chain. The least sample at ss_hot
+has 0.011 GHz of margin. With 20 fF on one node of each chain at a time (`python3
+tools/mode_budget.py --corner ss_hot --samples 0 --budget d3=20` and so on, on the circuits of
+commit 0701d66, core extracted), the nominal bandwidth at ss_hot falls from 4.311 GHz by 0.131 GHz
+(input), 0.023 GHz (d1), 0.143 GHz (d2), 0.419 GHz (d3) and 0.148 GHz (each output). The margin
+therefore holds about 0.5 fF on d3, 1.5 to 1.7 fF on the input, d2 or the outputs, or about 10 fF on
+d1. The budget stands in signoff/pending under mode_budget until a topology leaves room for the
+switches.
