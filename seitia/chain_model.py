@@ -29,8 +29,8 @@ DAMPING_TARGET = 0.65
 # damping of 0.65, because over mismatch the bandwidth at ss_hot binds first. The peaking and pulse
 # rows, which this limit serves, hold at every corner and sample.
 OVERSHOOT_LIMIT_PCT = 8.0
-FACTOR_STEP = 0.01
-FACTOR_STEPS = 99
+FACTOR_STEP = 0.005
+FACTOR_STEPS = 198
 FACINGS = ("input", "drain")
 
 

@@ -36,7 +36,7 @@ def _ghz(rate):
 
 
 def _ratio(value):
-    return "none" if value is None else f"{value:.2f}"
+    return "none" if value is None else f"{value:.3g}"
 
 
 def _bandwidth(value):

@@ -80,7 +80,7 @@ def test_damping_factor_follows_the_given_overshoot(tt_run):
 
     def overshoot(spirals):
         seen.append(spirals[0])
-        return 10.0 if spirals[0] > 0.955 * exact else 1.0
+        return 10.0 if spirals[0] > 0.952 * exact else 1.0
 
     derivation = chain_model.derive_inductances(topology, run, estimates=False, overshoot=overshoot)[0]
     print(f"exact {exact * 1e9:.3f} nH, factor {derivation.factor}, derived {derivation.final * 1e9:.3f} nH")

@@ -15,7 +15,7 @@ pair's own damping no longer predicts peaking or overshoot.
 
 ## Fix
 
-The factor is now lowered, in steps of 0.01, until the chain model's step response at tt overshoots
+The factor is now lowered, in steps of 0.01 (0.005 since the third change below), until the chain model's step response at tt overshoots
 by at most 6.8 %, which is the overshoot of a lone pair with a damping ratio of 0.65. The pair's
 damping is still printed beside each stage. Note that this departs from the plan's wording. The pulse
 rows at every corner hold the response to its purpose.
@@ -61,3 +61,7 @@ At 4.5 nH the pulse amplitude error is 0.61 dB at ff_cold and 0.75 dB at ss_cold
 out because its peaking keeps no margin over mismatch. `signoff run signoff/seitia.toml` on commit
 0701d66 met the bandwidth (4.011 GHz least over 140 samples) and peaking (1.776 dB) rows over
 mismatch with it.
+
+In `make inductors` on the circuits of commit 0701d66, a factor of 0.88 (4.52 nH) overshot by more than
+8 % and the rule in steps of 0.01 derived 0.87 (4.47 nH), below the 4.5 nH that the sweep had met the
+rows with. The factor now falls in steps of 0.005, which reaches 0.875.
