@@ -134,10 +134,10 @@ The first OTA had five transistors with its inputs divided towards vdd. It faile
 The divider was dropped, and a nine-transistor symmetric OTA replaced it. Its pair drove two PMOS
 diodes, and the output came from two long mirrors and a degenerated NMOS mirror, so both pair drains
 sat at the same voltage. After the chain redesign it crossed between 53.2 kHz (ss_hot) and 189.1 kHz
-(ff_cold) on commit 119c782, with 59.3 degrees or more of margin and its low-pass (150 kOhm rhigh)
+(ff_cold) on commit 71faa7a, with 59.3 degrees or more of margin and its low-pass (150 kOhm rhigh)
 3.41 times above the highest crossing. Its d3m - d3r in the dark was -2.3 to -4.1 mV.
 
-A version of that OTA with 3 um by 4 um mirrors and 675 kOhm of degeneration (commit f0478dc) crossed
+A version of that OTA with 3 um by 4 um mirrors and 675 kOhm of degeneration (commit 2337741) crossed
 between 52.8 and 189.4 kHz, but the ss_cold supply figure fell from -29.0 dB to -24.7 dB. The higher
 sink gate had moved the systematic offset from 0.3 to 2.2 mV to -3.7 to -5.6 mV, and a 10 % change in
 the width of one output mirror device alone moved the ss_cold figure to -18.2 dB or -21.2 dB. If
