@@ -22,30 +22,36 @@ XRsf sfs vss vss rppd w=2u l=2.5u $ matches XRsm
 
 * Filter the fixed sink gate
 * XCf equals the dominant cap on the main sink gate, so both gates rest on the same cap to vss.
-XRf nref fgate vss rhigh w=0.5u l=338u $ 1 MOhm, about 190 kHz with XCf
-XCf fgate vss cap_cmim w=23.7u l=23.7u $ matches XCd
+XRf nref fgate vss rhigh w=0.5u l=338u $ 1 MOhm, about 170 kHz with XCf
+XCf fgate vss cap_cmim w=24.7u l=24.7u $ matches XCd
 
 * Low-pass the chain outputs
-XRlm d3m fm vss rppd w=0.5u l=288.5u $ 150 kOhm, light against the 200 Ohm stage load, and a narrower corner than rhigh
-XClm fm vss cap_cmim w=35.3u l=35.3u $ 1.9 pF, pole near 540 kHz at tt, 3.5 times the highest crossing at ff_cold
-XRlr d3r fr vss rppd w=0.5u l=288.5u $ matches XRlm
+XRlm d3m fm vss rhigh w=0.5u l=50.6u $ 150 kOhm, light against the 200 Ohm stage load
+XClm fm vss cap_cmim w=35.3u l=35.3u $ 1.9 pF, pole near 510 kHz at tt, 3.4 times the highest crossing at ff_cold
+XRlr d3r fr vss rhigh w=0.5u l=50.6u $ matches XRlm
 XClr fr vss cap_cmim w=35.3u l=35.3u $ matches XClm
 
 * Compare the chain outputs
-* fr drives the diode side and fm the output side, so ota rises as d3m falls with photocurrent.
-* XM2's drain sits at the sink gate (0.54 to 0.61 V in the dark), while XM1's follows vdd through
-* the diode. The pair's own output conductance turns that difference into the d3m - d3r offset
-* that the supply rejection rests on, so the pair is long and the mirror has source resistors.
-XMt otail vbn vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.75 uA tail at tt, 0.08 V across it at ff_cold
-XM1 po fr od1 vss sg13_lv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ long, VGS near 0.3 V leaves XM2 0.14 V or more
-XM2 ota fm od2 vss sg13_lv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches XM1
-XRd1 od1 otail vss rhigh w=0.5u l=175u $ 520 kOhm, gm times R 2.2 (ff_hot) to 4.6 (ss_cold)
+* The NMOS pair sits at the chain's DC level, 0.57 to 0.74 V, and keeps about 0.2 V across its tail,
+* 0.1 V at ff_cold, where the chain sits lowest.
+* Its own output resistance is poor at these currents, so it drives PMOS diodes and the output
+* is taken from two mirrors. The degeneration narrows the spread of the crossing over the corners.
+* The OTA's systematic offset sets the d3m - d3r difference that the supply rejection rests on, so
+* the PMOS mirrors are long, which holds that difference in the dark within about 4 mV.
+XMt otail vbn vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.75 uA tail at tt
+XM1 po fr od1 vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ weak inversion, VGS about 0.25 V
+XM2 pn fm od2 vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches XM1
+XRd1 od1 otail vss rhigh w=0.5u l=175u $ 520 kOhm, gm times R 3 (ff_hot) to 6 (ss_cold)
 XRd2 od2 otail vss rhigh w=0.5u l=175u $ matches XRd1
-XM3 po po ms3 vdd sg13_lv_pmos w=9u l=12u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u $ long for matching, wide to leave XM1 0.13 V at ss_cold
-XM4 ota po ms4 vdd sg13_lv_pmos w=9u l=12u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u $ matches XM3
-XRm3 vdd ms3 vss rhigh w=0.5u l=55u $ 150 kOhm, drops the diode 0.07 V toward the output level
-XRm4 vdd ms4 vss rhigh w=0.5u l=55u $ matches XRm3
-XCd ota vss cap_cmim w=23.7u l=23.7u $ 0.85 pF dominant pole, crossing 54 to 187 kHz
+XM3 po po vdd vdd sg13_lv_pmos w=9u l=12u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u $ long for output resistance, wide to leave the pair 0.2 V at ss_hot
+XM4 pn pn vdd vdd sg13_lv_pmos w=9u l=12u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u $ matches XM3
+XM5 ota po vdd vdd sg13_lv_pmos w=9u l=12u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u $ matches XM3
+XM6 nd pn vdd vdd sg13_lv_pmos w=9u l=12u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u $ matches XM3
+XM7 nd nd ne7 vss sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long for output resistance
+XRe7 ne7 vss vss rhigh w=0.5u l=101u $ 300 kOhm, lifts the output resistance of XM8
+XM8 ota nd ne8 vss sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XM7
+XRe8 ne8 vss vss rhigh w=0.5u l=101u $ matches XRe7
+XCd ota vss cap_cmim w=24.7u l=24.7u $ 0.93 pF dominant pole
 
 * Sense outp - outn
 XRsp outp sp vss rhigh w=0.5u l=67.5u $ 200 kOhm, a few fF on the output
@@ -96,24 +102,26 @@ XC10 otail vss cparasitic c=2f $ short net
 XC11 od1 vss cparasitic c=2f $ short net
 XC12 od2 vss cparasitic c=2f $ short net
 XC13 po vss cparasitic c=2f $ short net
-XC14 ms3 vss cparasitic c=2f $ short net
-XC15 ms4 vss cparasitic c=2f $ short net
-XC16 ota vss cparasitic c=2f $ short net
-XC17 sp vss cparasitic c=2f $ short net
-XC18 sn vss cparasitic c=2f $ short net
-XC19 stail vss cparasitic c=2f $ short net
-XC20 sdiode vss cparasitic c=2f $ short net
-XC21 se3 vss cparasitic c=2f $ short net
-XC22 se4 vss cparasitic c=2f $ short net
-XC23 sota vss cparasitic c=2f $ short net
-XC24 sgate2 vss cparasitic c=2f $ short net
-XC25 sref vss cparasitic c=2f $ short net
-XC26 se6 vss cparasitic c=2f $ short net
-XC27 ge1 vss cparasitic c=2f $ short net
-XC28 ge2 vss cparasitic c=2f $ short net
-XC29 gbp vss cparasitic c=2f $ short net
-XC30 gbn vss cparasitic c=2f $ short net
-XC31 np2 vss cparasitic c=2f $ short net
-XC32 ssx vss cparasitic c=2f $ short net
-XC33 sfx vss cparasitic c=2f $ short net
+XC14 pn vss cparasitic c=2f $ short net
+XC15 nd vss cparasitic c=2f $ short net
+XC16 ne7 vss cparasitic c=2f $ short net
+XC17 ne8 vss cparasitic c=2f $ short net
+XC18 ota vss cparasitic c=2f $ short net
+XC19 sp vss cparasitic c=2f $ short net
+XC20 sn vss cparasitic c=2f $ short net
+XC21 stail vss cparasitic c=2f $ short net
+XC22 sdiode vss cparasitic c=2f $ short net
+XC23 se3 vss cparasitic c=2f $ short net
+XC24 se4 vss cparasitic c=2f $ short net
+XC25 sota vss cparasitic c=2f $ short net
+XC26 sgate2 vss cparasitic c=2f $ short net
+XC27 sref vss cparasitic c=2f $ short net
+XC28 se6 vss cparasitic c=2f $ short net
+XC29 ge1 vss cparasitic c=2f $ short net
+XC30 ge2 vss cparasitic c=2f $ short net
+XC31 gbp vss cparasitic c=2f $ short net
+XC32 gbn vss cparasitic c=2f $ short net
+XC33 np2 vss cparasitic c=2f $ short net
+XC34 ssx vss cparasitic c=2f $ short net
+XC35 sfx vss cparasitic c=2f $ short net
 .ends seitia_offset_loop

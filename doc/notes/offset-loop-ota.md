@@ -1,96 +1,44 @@
 # Offset loop OTA
 
-The offset loop compares d3m with d3r through an rppd/cap_cmim low-pass on each chain output and a
-five-transistor OTA. The OTA's output cap, XCd, is the loop's dominant pole, and the OTA output
-drives the gate of the main sink XMsm.
+## What failed
 
-| Part | Devices | Size | Purpose |
-|---|---|---|---|
-| Low-pass | XRlm, XRlr with XClm, XClr | 150 kOhm rppd (0.5 um by 288.5 um), 1.9 pF | pole near 540 kHz at tt, at least 3.5 times the highest crossing |
-| Tail | XMt | 0.5 um by 1 um, gate on vbn | 0.75 uA at tt |
-| Input pair | XM1 (fr), XM2 (fm) | 4 um by 16 um | weak inversion, VGS near 0.3 V |
-| Pair degeneration | XRd1, XRd2 | 520 kOhm rhigh | gm R from 2.2 (ff_hot) to 4.6 (ss_cold) |
-| Mirror | XM3 (diode on XM1), XM4 (output) | 9 um by 12 um | mirror load |
-| Mirror source resistors | XRm3, XRm4 | 150 kOhm rhigh | lower the diode by about 0.07 V |
-| Output cap | XCd | 0.85 pF (23.7 um square) | dominant pole |
+1. A plain five-transistor OTA with its inputs divided towards vdd left the output-side NMOS with
+   37 mV across it, in triode, which gave 9 to 25 mV of systematic d3m - d3r offset at the ff corners.
+2. At 0.35 uA the halo NMOS of the first OTA had an intrinsic gain near 30 even at long channels, which
+   held the loop gain down.
+3. With an undegenerated input pair the loop's unity-gain frequency spread 6.6 times over the corners
+   (43 to 283 kHz), outside the 50 to 200 kHz window.
+4. At the ff_hot ceiling (550 uA) a 10u/0.5u main sink fell into triode.
 
-The replica chain's d3r drives the diode side and d3m drives the output side. Photocurrent lowers
-d3m, so the OTA output rises and the main sink takes the current. The fixed sink's gate filter cap
-XCf is drawn the same size as XCd, so both sink gates see the same cap to vss.
+## Fix
 
-## Results
+The divider was dropped (d3 sits at 0.6 to 0.7 V, which leaves the OTA tail 0.26 V), and the OTA
+takes its output from diode loads and long, degenerated mirrors. The pair is degenerated with rhigh
+to a gm R of about 4, which brought the spread to 3.9 times (50.5 to 198.7 kHz, on the chain sizing
+before b087fb6). The sinks are 14u/0.4u on a 360 ohm rppd.
 
-Each loop figure comes from `signoff sim signoff/seitia.toml loop --corner CORNER -j 1` on commit
-5ee176e. The margin is the least of the dark, ambient and ceiling copies of the offset loop. The
-offset loop phase margin row takes the least over every loop in the testbench, which is 59.2 degrees
-at ff_cold (the bias loop) and at least 68.9 degrees elsewhere.
+With the chain of b087fb6 the crossing spans 46 kHz (ss_hot, dark) to 177 kHz (ff_cold, ceiling) in
+the loop testbench, because the crossing follows the chain's DC transimpedance. The margin is still
+77 degrees or more, but the plan's 50 kHz floor is missed at ss_hot.
 
-| Corner | Crossing, dark / ambient / ceiling (kHz) | Least offset loop margin (deg) | Low-pass over the crossing | d3m - d3r in the dark (mV) |
-|---|---|---|---|---|
-| tt | 90.0 / 94.9 / 101.9 | 74.8 | 5.29 | 3.0 |
-| ss_cold | 56.8 / 59.1 / 64.3 | 79.1 | 7.08 | -1.5 |
-| ss_hot | 54.4 / 56.7 / 59.9 | 82.4 | 7.34 | 0.0 |
-| ff_cold | 171.5 / 175.7 / 186.5 | 68.6 | 3.55 | 4.9 |
-| ff_hot | 149.3 / 154.4 / 147.6 | 69.6 | 4.34 | 7.3 |
-| ff_hot_1v08 | 109.4 / 115.0 / 114.7 | 76.5 | 5.57 | 3.0 |
-| ss_cold_bcs | 105.6 / 109.0 / 117.2 | 74.5 | 5.69 | -2.0 |
+## After the redesign
 
-The crossing spans 54.4 to 186.5 kHz, 3.43 times against the window's 4. The supply figure is the
-worst of the 10 samples from `signoff sim signoff/seitia.toml supply --corner CORNER -j 1`, shown
-beside the nine-transistor OTA of commit 0701d66 run the same way.
-
-| Corner | Supply gain, five transistors (dB) | Supply gain, nine transistors (dB) |
-|---|---|---|
-| tt | -31.8 | -35.0 |
-| ss_cold | -35.1 | -31.8 |
-| ss_hot | -34.6 | -32.8 |
-| ff_cold | -29.2 | -32.9 |
-| ff_hot | -30.6 | -35.6 |
-
-Over the 20 samples of `signoff sim signoff/seitia.toml offset --corner tt -j 1` the output offset is
-at most 0.82 mV (0.70 mV on 0701d66), and d3m - d3r spans -0.01 to 5.8 mV with a sigma of 1.8 mV,
-where the nine-transistor OTA gave -10.8 to 3.1 mV with a sigma of 4.1 mV.
-
-## Systematic offset
-
-The loop holds d3m - d3r at the OTA's input offset, and the supply rejection rests on that
-difference. In a five-transistor OTA the two drains of the pair sit at different voltages. XM2's
-drain is the sink gate, 0.54 to 0.61 V in the dark, while XM1's drain sits a diode and a source
-resistor below vdd, 0.53 V at ss_cold and 0.88 V at ff_hot. The halo NMOS has a gm/gds of only 10 to
-30 near 0.15 V of drain voltage at 105 C, so that difference sets the offset, and degeneration does
-not reduce it. The PMOS mirror's own output conductance is about 40 times lower and adds little.
-
-Two changes hold the offset down. The pair is 16 um long, which raises its VGS by 0.04 V at ff_cold
-and 0.08 V at ff_hot and leaves XM2 at least 0.14 V (tt). The mirror source resistors lower the diode
-towards the output level. A larger drop is not available, because XM1 then nears triode at the slow
-corners and the crossing falls towards 50 kHz. The table shows the forms that were tried with
-`signoff sim ... loop`, each on 0701d66 with the rppd low-pass and the OTA changed, and the last
-one on 5ee176e.
-
-| Form | d3m - d3r in the dark, least to most (mV) | Lowest and highest crossing (kHz) |
-|---|---|---|
-| 4 by 4 um pair, no mirror resistors, 0.93 pF | -1.0 to 13.9 | 55.0 (ss_hot) to 190.2 (ff_cold) |
-| 4 by 16 um pair, no mirror resistors, 0.93 pF (ff_hot_1v08 not run) | -0.8 to 9.2 | 51.1 (ss_hot) to 176.9 (ff_cold) |
-| 4 by 16 um pair, 250 kOhm mirror resistors, 0.85 pF | -3.4 to 6.3 | 51.9 (ss_hot) to 184.0 (ff_cold) |
-| 4 by 16 um pair, 150 kOhm mirror resistors, 0.85 pF (built) | -2.0 to 7.3 | 54.4 (ss_hot) to 186.5 (ff_cold) |
-
-The first form already met every row. It gave -30.8 dB (tt), -33.3 dB (ss_cold), -34.0 dB (ss_hot),
--29.1 dB (ff_cold) and -29.7 dB (ff_hot) in the supply testbench. The offset of the built form still
-spans 9 mV, against 1.8 mV for the nine-transistor OTA, whose pair drains both sit on PMOS diodes.
-This costs 3 to 5 dB of supply rejection at tt, ff_cold and ff_hot and gains 2 to 3 dB at ss_cold and
-ss_hot, with at least 9 dB left against the -20 dB row (ff_cold).
-
-Note that at ff_cold the tail keeps only 0.08 V (about four thermal voltages), because the chain sits
-lowest there and the longer pair takes more VGS.
+The redesign raised the chain's transimpedance by about 6 dB, which moved the crossing up as the
+second review foresaw. In `signoff run signoff/seitia.toml` on commit fd37bcd the offset loop crosses
+between 74 kHz (ss_hot, dark) and 346 kHz (ff_cold, ceiling), with 63.7 degrees of margin or more.
+The plan's window of 50 to 200 kHz is missed at ff_cold (283 to 346 kHz), at ff_hot (233 to
+292 kHz) and at the ceiling of the two crossings run as corners (213 and 209 kHz). The low-pass in front of the OTA sits 2.3 times above the
+crossing at ff_cold, against the plan's 3 or more. No row of the specification holds either figure; the phase margin row, which they serve, is met at
+every corner. Both misses stood in signoff/pending under offset_loop_crossing until the fix below.
 
 ## Crossing over the corners
 
 The loop's crossing is close to Zt × gms × Gm / (2π Cd), where Zt is the chain's DC transimpedance
 from inp to d3m - d3r, gms the main sink's transconductance with its source resistance, and Gm / Cd
-the OTA's transconductance over its output cap. The table splits the nine-transistor OTA of commit
-9d0b58b this way. The figures come from the deck that `signoff sim signoff/seitia.toml loop --corner
-CORNER` writes on that commit, run again with `ngspice -b` after a 0 V source was placed in series
-with the drain of XMsm.
+the OTA's transconductance over its output cap. The low-pass takes a few percent off at the highest
+crossing. The table splits commit 9d0b58b this way. The figures come from the deck that
+`signoff sim signoff/seitia.toml loop --corner CORNER` writes on that commit, run again with
+`ngspice -b` after a 0 V source was placed in series with the drain of XMsm.
 
 | Corner | Crossing, dark to ceiling (kHz) | Zt (Ohm) | gms in the dark (mS) | Gm / Cd (1/us) |
 |---|---|---|---|---|
@@ -103,43 +51,112 @@ with the drain of XMsm.
 | ss_cold_bcs | 165 to 211 | 772 | 0.92 | 1.50 |
 
 From ss_hot to ff_cold, the two corners that bound the window, every factor rises. Zt rises 1.48
-times, gms 1.56 times and Gm / Cd 1.72 times. Fast passives move the crossing 1.84 times (ss_cold_bcs
-against ss_cold), mostly through rhigh and the cap in Gm / Cd. The supply moves it 1.41
-times through Zt (ff_hot against ff_hot_1v08), temperature 1.2 times and the transistors about 1.2
-times.
+times, gms 1.56 times and Gm / Cd 1.72 times, and the sink's gm adds 1.22 to 1.36 times from dark to
+ceiling. Taken by cause, fast passives move the crossing 1.84 times (ss_cold_bcs against ss_cold),
+mostly through rhigh and the cap in Gm / Cd. The supply moves it 1.41 times through Zt (ff_hot
+against ff_hot_1v08), temperature 1.2 times and the transistors about 1.2 times.
 
 No resistor family cancels the passive corner. Every kit resistor is lower with fast passives, so
-Gm / Cd always rises there, at least by the cap's 1.22 times. ss_hot and ff_cold also have nearly the
+an integrator's Gm / Cd always rises there, at least by the cap's 1.22 times. rhigh is the family
+with the widest corner and the only one that is higher when cold, so a ratio with rppd that cancels
+the passive corner doubles the spread over temperature. Also, ss_hot and ff_cold have nearly the
 same ratio of rhigh to rppd (0.93 and 0.98), so no choice between the two in the OTA separates them.
-The factor that could still move was gms, so the sinks are degenerated with 1.3 kOhm of rppd (XRsx
-and XRsm), the most that the ff_hot ceiling allows (233 uA, with 0.23 V left across XMsm). gms then
-spreads 1.38 times from ss_hot to ff_cold and 1.0 to 1.14 times from dark to ceiling. The reference
-resistor XRr follows at twenty times the sink's, and XMp2 is degenerated with 17.8 kOhm, so the
-standing current rises less from ss_hot to ff_cold. It is 108 uA at tt and 81 uA at ss_cold.
+Degenerating the pair with 518 kOhm of rppd instead of rhigh gave 77 to 371 kHz. The figure that
+could still move was gms, because the sink's bare gm spreads 1.7 times from ss_hot to ff_cold and
+the 360 Ohm source resistor carried only a third of gms.
 
-Note that ff_hot's ceiling crosses below its ambient, because the sink there is at the edge of
-saturation.
+## Fix for the crossing
 
-## Earlier forms
+The sinks are degenerated with 1.3 kOhm of rppd, which is the most that the ff_hot ceiling allows
+(233 uA, with 0.23 V left across XMsm). gms then spreads 1.38 times from ss_hot to ff_cold and
+1.0 to 1.14 times from dark to ceiling. XRsm stays at 360 Ohm with XRsx in series, because the
+offset testbench reads the sink current across XRsm. The reference resistor follows at twenty times
+the sink's. XMp2 is degenerated with 17.8 kOhm, so the standing current rises less from ss_hot to
+ff_cold. It is 108 uA at tt and 81 uA at ss_cold. The OTA's PMOS mirrors are 9 um by 12 um. Their
+width leaves the pair 0.21 V across it at ss_hot, where it had 0.13 V (four thermal voltages) and
+lost Gm. Their length holds the OTA's systematic offset down. Cd is 0.93 pF, and the low-pass cap is
+1.9 pF, which puts the low-pass 3.4 times above the highest crossing.
 
-The first OTA had five transistors with its inputs divided towards vdd. It failed in four ways:
+In `signoff sim signoff/seitia.toml loop --corner CORNER` on commit 71faa7a the crossing is within
+the window at every corner.
 
-1. The divider left the output-side NMOS with 37 mV across it, in triode, which gave 9 to 25 mV of
-   d3m - d3r offset at the ff corners.
-2. At 0.35 uA the halo NMOS had an intrinsic gain near 30 even at long channels, which held the loop
-   gain down.
-3. With an undegenerated pair the crossing spread 6.6 times over the corners (43 to 283 kHz).
-4. At the ff_hot ceiling (550 uA) a 10 um by 0.5 um main sink fell into triode.
+| Corner | Crossing, dark / ambient / ceiling (kHz) | Low-pass over the crossing | Least offset loop margin (deg) |
+|---|---|---|---|
+| tt | 89.9 / 92.9 / 100.0 | 5.07 | 72.0 |
+| ss_cold | 55.1 / 57.3 / 62.4 | 5.10 | 76.1 |
+| ss_hot | 53.2 / 55.4 / 59.9 | 7.40 | 80.1 |
+| ff_cold | 173.3 / 177.8 / 189.1 | 3.41 | 59.3 |
+| ff_hot | 155.9 / 159.3 / 157.4 | 5.71 | 67.5 |
+| ff_hot_1v08 | 114.2 / 117.3 / 119.6 | 7.51 | 75.2 |
+| ss_cold_bcs | 103.8 / 107.1 / 115.6 | 5.58 | 72.5 |
 
-The divider was dropped, and a nine-transistor symmetric OTA replaced it. Its pair drove two PMOS
-diodes, and the output came from two long mirrors and a degenerated NMOS mirror, so both pair drains
-sat at the same voltage. After the chain redesign it crossed between 53.2 kHz (ss_hot) and 189.1 kHz
-(ff_cold) on commit 71faa7a, with 59.3 degrees or more of margin and its low-pass (150 kOhm rhigh)
-3.41 times above the highest crossing. Its d3m - d3r in the dark was -2.3 to -4.1 mV.
+The least margin over all loops is unchanged, 57.0 degrees in the bias loop at ff_cold. The spread is
+now 3.55 times against the window's 4, so about 6 % is left at each end. Note that ff_hot's
+ceiling crosses below its ambient, because the sink there is at the edge of saturation.
 
-A version of that OTA with 3 um by 4 um mirrors and 675 kOhm of degeneration (commit 2337741) crossed
-between 52.8 and 189.4 kHz, but the ss_cold supply figure fell from -29.0 dB to -24.7 dB. The higher
-sink gate had moved the systematic offset from 0.3 to 2.2 mV to -3.7 to -5.6 mV, and a 10 % change in
-the width of one output mirror device alone moved the ss_cold figure to -18.2 dB or -21.2 dB. If
-you change this OTA, run the supply testbench at ss_cold and ss_hot as well as the loop testbench,
-because the loop testbench does not show that sensitivity.
+A first version (commit 2337741) had 3 um by 4 um mirrors and 675 kOhm of degeneration in the OTA.
+It crossed between 52.8 and 189.4 kHz, but `signoff sim signoff/seitia.toml supply
+--corner ss_cold` fell from -29.0 dB to -24.7 dB. The supply rejection rests on d3m and d3r sitting
+at the same level, and the higher sink gate (0.56 V in the dark, 0.43 V before) had moved the OTA's
+systematic offset from 0.3 to 2.2 mV to -3.7 to -5.6 mV. A 10 % change in the width of XM5 alone
+moved the ss_cold figure to -18.2 dB or -21.2 dB. On commit 71faa7a the d3 difference in the dark is
+-2.3 to -4.1 mV, and the supply testbench gives -33.4 (tt), -29.1 (ss_cold), -30.6 (ss_hot), -33.2
+(ff_cold) and -34.6 dB (ff_hot), against -31.3, -29.0, -31.7, -29.9 and -33.0 dB on commit 9d0b58b.
+The loop's gain at 1 Hz is 20 to 27 dB, 1 to 4 dB below the earlier figure, so d3m and d3r differ
+by 7 to 11 mV at the ceiling.
+
+The other testbenches on commit 71faa7a give a pulse peak error of 0.19 dB at tt and 0.17 dB at
+ss_hot with 0.17 ps and 0.16 ps of timing difference, a start ratio of 1 at ss_cold, 1.40 uA (tt)
+and 1.73 uA (ff_hot_1v08) of input noise, and at most 0.96 mV of output offset over the 20 samples
+at tt.
+
+## Five-transistor OTA and rppd low-pass, tried again
+
+The specification asks for a five-transistor OTA and an rppd low-pass. Both were built again on
+commit 5ee176e, without the input divider: a 4 um by 16 um NMOS pair degenerated by 520 kOhm of
+rhigh, a 9 um by 12 um PMOS mirror with 150 kOhm source resistors, a 0.85 pF output cap, and
+150 kOhm of rppd (0.5 um by 288.5 um) in each low-pass. The forms tried, each with `signoff sim
+signoff/seitia.toml loop --corner CORNER -j 1` at every corner:
+
+| Form | d3m - d3r in the dark (mV) | Crossing (kHz) |
+|---|---|---|
+| 4 by 4 um pair, no mirror resistors, 0.93 pF | -1.0 to 13.9 | 55.0 (ss_hot) to 190.2 (ff_cold) |
+| 4 by 16 um pair, no mirror resistors, 0.93 pF (ff_hot_1v08 not run) | -0.8 to 9.2 | 51.1 to 176.9 |
+| 4 by 16 um pair, 250 kOhm mirror resistors, 0.85 pF | -3.4 to 6.3 | 51.9 to 184.0 |
+| 4 by 16 um pair, 150 kOhm mirror resistors, 0.85 pF | -2.0 to 7.3 | 54.4 to 186.5 |
+
+The last form holds the window, with 68.6 degrees or more of offset loop margin, 0.82 mV of output
+offset at worst over 20 samples at tt, and supply gains of -31.8 (tt), -35.1 (ss_cold), -34.6
+(ss_hot), -29.2 (ff_cold) and -30.6 dB (ff_hot), against -35.0, -31.8, -32.8, -32.9 and -35.6 dB
+for the nine-transistor OTA. Its systematic offset is larger because the pair's two drains sit at
+different voltages (the sink gate on one side, a diode below vdd on the other) and the halo NMOS
+has a gm/gds of only 10 to 30 there.
+
+It did not keep the rows over mismatch. `signoff run signoff/seitia.toml` on commit 3fdaf22 (core
+extracted) gave 3.743 GHz at worst over the 20 samples at ss_hot, with 11 of 140 samples below
+4 GHz, and 54.51 dBOhm at ff_hot_1v08 and 54.82 dBOhm at ss_cold_bcs over mismatch, where the
+nine-transistor OTA gives 4.011 GHz, 54.67 dBOhm and 55.06 dBOhm. Two causes were separated in
+copies of the project (`signoff sim signoff/seitia.toml ac --corner ss_hot --samples 0`, core
+extracted):
+
+| Offset loop | Bandwidth at ss_hot (GHz) |
+|---|---|
+| nine transistors, 150 kOhm rhigh low-pass (built) | 4.311 |
+| five transistors, 150 kOhm rhigh low-pass | 4.304 |
+| five transistors, 150 kOhm rppd low-pass, one piece | 4.101 |
+| five transistors, 150 kOhm rppd low-pass, 20 kOhm and 130 kOhm in series | 4.282 |
+| five transistors, 25 kOhm rppd low-pass with 11 pF | 4.320 |
+
+The rppd low-pass has five times rhigh's area for the same resistance. The kit's model puts half of
+each resistor's body capacitance on each end, about 10 fF on d3 for 288.5 um by the bandwidth that it costs, and d3 is the chain's
+most sensitive node (0.021 GHz per fF at ss_hot, chain-gain-bandwidth.md). Splitting the resistor
+leaves the first piece's share. A 25 kOhm low-pass keeps the bandwidth, but it loads d3 six times
+more heavily at signal frequencies and costs 0.1 dB of transimpedance at ff_hot_1v08 (55.19 against
+55.29 dBOhm), with 54.44 dBOhm at worst over its 20 samples. The five-transistor OTA with the rhigh
+low-pass, run over 20 samples at ss_hot, ff_hot_1v08 and ss_cold_bcs, gave 3.998 GHz and 54.51 dBOhm
+at worst. That last loss was not traced further. The larger systematic offset, which the loop
+writes into d3m - d3r and so into the main chain's bias, is the likely cause.
+
+The nine-transistor OTA and its rhigh low-pass therefore stay, and `offset_loop_ota` stands in
+signoff/pending with these figures. Both would fit once the chain has bandwidth and transimpedance
+margin over mismatch.
