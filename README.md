@@ -101,13 +101,15 @@ Other targets write the committed reports:
 |---|---|---|
 | `make inductors` | doc/inductors.md | the chain model at every corner: spiral derivation, spiral order, fitted poles and zeros, largest transimpedance with every spiral derived |
 | `make sensitivity` | doc/sensitivity.md | the ac testbench at tt with one factor moved at a time (passives, each resistor family, supply, temperature, transistors) |
-| `make crossings` | doc/crossings.md | each block's shortest testbench at the three crossings that the locked corners leave out |
+| `make crossings` | doc/crossings.md | every testbench that prints a row, with its rows' mismatch samples, at the three crossings that the locked corners leave out |
+| `make mismatch-split` | doc/mismatch-split.md | the ac testbench over 20 samples at ff_hot_1v08 on the schematic, with mismatch on one group of devices at a time |
 | `make layout-png` | doc/plots/seitia_core_layout.png | the drawn core, rendered with the klayout module |
 | `make coupling` | (prints) | the core's extraction, each signal net's wiring split by partner, and coupling_d3m_inp_ff |
 | `make wiring-fit` | build/wiring_fit/report.txt | five drawings of the core with scaled devices, and a fit of the wiring per um of width |
 | `make model` | (build/signoff/seitia.sim.model) | the model testbench at every corner: the front end's runs, the fit, and the model in ngspice |
 | `make pulse-train` | doc/pulse-train.md, doc/plots/pulse_train.png | 2,000 returns of random amplitude and spacing on the model fitted at every corner |
 | `make aggressor` | doc/aggressor.md, doc/plots/aggressor.png | a 30 mV, 312.5 MHz square wave on vdd and one 10 uA return on the model at every corner |
+| `python3 tools/mode_budget.py` | (prints) | the ac testbench with the modes' capacitance budget on the chains and outputs, core extracted |
 | `make replica` | build/replica/replica.json | the replica chain's share of current and output noise on the schematic at tt |
 | `make datasheet` | doc/datasheet.md and its plots | the pages above from the last `make signoff`, which stamps its commit |
 
@@ -159,6 +161,12 @@ These differ from the plan's block table, each for a reason found in simulation:
   the loop testbench can open any loop without a copy of the netlist.
 - The 10 fF wire loads of the nets that leave the core sit in seitia_open, because the core's
   extraction replaces its own wiring and would drop them.
+- The offset loop keeps a nine-transistor symmetric OTA and an rhigh low-pass, where the
+  specification asks for a five-transistor OTA and rppd. Both specified forms were built and held
+  the loop, offset and supply rows, but cost the bandwidth and transimpedance over mismatch
+  (doc/notes/offset-loop-ota.md), so offset_loop_ota stands in signoff/pending.
+- The bias's copy of the stage device is four times the first sizing's area, because its threshold
+  mismatch sets most of the gain spread over mismatch (doc/notes/mismatch-spread.md).
 
 ## Layout
 
@@ -207,16 +215,16 @@ signoff/seitia_core.toml judges the core alone at tt, ss_cold and ff_hot. Its on
 benches/core.sp, is the main chain's transimpedance from inp to d3m at 100 MHz with the whole front
 end around the core. Its planted fault (tests/faults/core_link_via.patch) stops the Metal2 drop from
 each drain link 0.6 um short of the next gate, which LVS must catch. `signoff run
-signoff/seitia_core.toml` on commit 5c7ce41 gave SIGNOFF PASS:
+signoff/seitia_core.toml -v` on commit fc307ef gave SIGNOFF PASS:
 
 | Check | Result |
 |---|---|
 | DRC (kit deck; density and antenna rules not run) | no violation |
 | LVS | match, shorted dummies dropped |
 | Extraction | capacitance only |
-| Main chain transimpedance, at least 57 dBOhm | 59.46 dBOhm worst, at ss_cold |
+| Main chain transimpedance, at least 57 dBOhm | 59.31 dBOhm worst, at ss_cold |
 | Planted fault link_via | caught by LVS |
-| Area | 15,729 um2 (263.2 um by 59.8 um) |
+| Area | 22,026 um2 (299.8 um by 73.5 um) |
 
 `make coupling` on commit 060fefe (the same drawing) gave the wiring of each signal net of the main
 chain, split by the net at its other end. Inner means the joints and bodies of the feedback strings
