@@ -35,8 +35,9 @@ replica chain, the behavioural model and the long records on it. It is generated
 from the last sign-off run. No logic acts in this IP, so no logic testbench, flow or logic fault
 applies.
 
-Figures from `signoff run signoff/seitia.toml` on commit 5c7ce41, which ended in SIGNOFF PASS. Every
-row simulates the core (both chains and the bias) extracted from its drawn layout, with capacitance
+Figures from `signoff run signoff/seitia.toml` on commit fc307ef, which ended in SIGNOFF OPEN: every
+row is met except the transimpedance over mismatch, which stands in signoff/pending. Every row
+simulates the core (both chains and the bias) extracted from its drawn layout, with capacitance
 only, and the spirals, the offset loop, the buffer and the servos from their schematic netlists. The
 model row compares the Verilog-A model, fitted at each corner, with those runs. The rows are judged
 at the five locked corners and at the two crossings that the configuration adds as corners
@@ -45,22 +46,33 @@ row has samples.
 
 | Row | Limit | Worst | Where | Simulated | Status |
 |---|---|---|---|---|---|
-| Differential transimpedance at 100 MHz | at least 55 dBOhm | 55.22 dBOhm | ff_hot_1v08 | core extracted | met |
-| -3 dB bandwidth | at least 4 GHz | 4.14 GHz | ss_hot | core extracted | met |
-| Bandwidth ratio, spirals shorted | at least 1.5 | 2.44 | tt | core extracted | met |
-| Peaking | at most 2 dB | 1.34 dB | ff_cold | core extracted | met |
+| Differential transimpedance at 100 MHz | at least 55 dBOhm | 55.29 dBOhm | ff_hot_1v08 | core extracted | met |
+| -3 dB bandwidth | at least 4 GHz | 4.31 GHz | ss_hot | core extracted | met |
+| Bandwidth ratio, spirals shorted | at least 1.5 | 2.47 | tt | core extracted | met |
+| Peaking | at most 2 dB | 1.73 dB | ff_cold | core extracted | met |
 | Input noise, 1 MHz to 4 GHz | at most 2 uA | 1.75 uA | ff_hot_1v08 | core extracted | met |
-| Supply to differential output, 1 MHz to 1 GHz | at most -20 dB | -29.00 dB | ss_cold, sample 8 of 10 | core extracted | met |
-| Power | at most 20 mW | 19.17 mW | tt | core extracted | met |
-| Pulse peak error, 10 and 50 uA, typical | at most 1 dB | 0.19 dB | tt | core extracted | met |
-| Pulse peak time difference, typical | at most 50 ps | 0.06 ps | tt | core extracted | met |
-| Pulse peak error, every corner | at most 1 dB | 0.64 dB | ss_cold_bcs | core extracted | met |
-| Pulse peak time difference, every corner | at most 50 ps | 0.86 ps | ss_cold_bcs | core extracted | met |
-| Offset loop phase margin | at least 50 deg | 57.0 deg | ff_cold | core extracted | met |
+| Supply to differential output, 1 MHz to 1 GHz | at most -20 dB | -31.81 dB | ss_cold, sample 10 of 10 | core extracted | met |
+| Power | at most 20 mW | 19.47 mW | tt | core extracted | met |
+| Pulse peak error, 10 and 50 uA, typical | at most 1 dB | 0.22 dB | tt | core extracted | met |
+| Pulse peak time difference, typical | at most 50 ps | 1.36 ps | tt | core extracted | met |
+| Pulse peak error, every corner | at most 1 dB | 0.75 dB | ss_cold_bcs | core extracted | met |
+| Pulse peak time difference, every corner | at most 50 ps | 1.36 ps | tt | core extracted | met |
+| Offset loop phase margin | at least 50 deg | 58.8 deg | ff_cold | core extracted | met |
 | Bias start-up ratio | at least 0.95 | 1.00 | every corner | core extracted | met |
-| Model bandwidth against transistors | at most 10 % | 0.22 % | ff_hot_1v08 | model against core extracted | met |
-| Output offset after the loop (stretch) | at most 3 mV | 0.96 mV | tt, sample 17 of 20 | core extracted | met |
-| 100 uA pulse against linear (stretch) | at most 1 dB | 0.34 dB | tt | core extracted | met |
+| Model bandwidth against transistors | at most 10 % | 0.21 % | ff_hot_1v08 | model against core extracted | met |
+| Output offset after the loop (stretch) | at most 3 mV | 0.70 mV | tt, sample 1 of 20 | core extracted | met |
+| 100 uA pulse against linear (stretch) | at most 1 dB | 0.39 dB | tt | core extracted | met |
+| Transimpedance, 20 mismatch samples at every corner | at least 55 dBOhm | 54.67 dBOhm | ff_hot_1v08, sample 4 of 20 | core extracted | missed, pending |
+| Bandwidth, 20 mismatch samples at every corner | at least 4 GHz | 4.01 GHz | ss_hot, sample 3 of 20 | core extracted | met |
+| Peaking, 20 mismatch samples at every corner | at most 2 dB | 1.78 dB | ff_cold, sample 6 of 20 | core extracted | met |
+| Input noise, 20 mismatch samples at ff_hot_1v08 | at most 2 uA | 1.78 uA | ff_hot_1v08, sample 4 of 20 | core extracted | met |
+
+The last four rows are the project's own, in signoff/seitia.toml, with the specification's limits.
+Two of the 140 transimpedance samples fall below 55 dBOhm, both at ff_hot_1v08, where the nominal
+device has 0.29 dB of margin. Most of the spread came from the bias's copy of the stage device,
+whose threshold mismatch the constant-gm loop passes to every stage about 2.3 times over. A copy four
+times larger halved it, and the attempts that went further are in
+doc/notes/chain-gain-bandwidth.md and doc/notes/mismatch-spread.md.
 
 `signoff run signoff/seitia_core.toml`, which judges the drawn core alone, ends in SIGNOFF PASS on
 the same commit (section Layout). signoff's own table calls every row "on the schematic", because
@@ -69,9 +81,9 @@ what each row simulated from its runs' cells.
 
 The bandwidth row missed at ss_hot (3.59 GHz on commit 1f7b9ee) until stage 1's spiral was derived
 on the chain as the front end loads it, with the wire loads outside the core and the drawn core's
-own capacitance, which moved it from 3.91 nH to 4.32 nH (doc/notes/spiral-derivation-loads.md,
-doc/notes/chain-gain-bandwidth.md). The offset loop was rescaled in the same work so that its
-crossing stays within 50 to 200 kHz at every corner (doc/notes/offset-loop-ota.md).
+own capacitance (doc/notes/spiral-derivation-loads.md, doc/notes/chain-gain-bandwidth.md). Over
+mismatch it needed more, so the damping rule now allows 8 % of step overshoot and the spiral is
+4.5 nH (doc/notes/damping-rule.md).
 
 The third crossing, ff_cold_wcs (fast transistors, 1.32 V, -40 C, slow passives), is not a corner
 of the configuration. There the ac, startup, loop and model testbenches meet every row that they
@@ -90,8 +102,8 @@ installed on the design machines and in CI. Two commands set everything up and r
 | `make pulse` | Installs the Python packages, draws the core, runs the pulse testbench at tt and plots the response to doc/plots/pulse_tt.png |
 | `make test` | Installs the Python packages and runs the tests (`python3 -m pytest -v tests`) |
 
-`make signoff` draws the core and runs the whole sign-off, which takes about six minutes on
-8 cores. `make layout` draws the core into build/gds/seitia_core.gds, and every configuration
+`make signoff` draws the core and runs the whole sign-off, which took 12 minutes on 4 cores for
+commit fc307ef. `make layout` draws the core into build/gds/seitia_core.gds, and every configuration
 simulates that drawing, so run it again after any change to layout/ or to the core's netlists. Every
 package that the project imports (numpy, scipy, matplotlib, pytest) is served by PyPI.
 
@@ -306,10 +318,13 @@ margin, and the row then has no value.
 
 ## Planted faults
 
+The figures come from the faults check of `signoff run signoff/seitia.toml` on commit fc307ef and of
+`signoff run signoff/seitia_core.toml` on the same commit.
+
 | Fault | Patch | Caught by |
 |---|---|---|
-| servo_hold_cap_small | tests/faults/servo_hold_cap_small.patch draws the stage 1 servo's hold cap 3 um on a side instead of 36 um | the offset loop phase margin row (17 degrees at tt) |
-| spiral_l1m_decimal | tests/faults/spiral_l1m_decimal.patch enters the main chain's stage 1 spiral as 0.432 nH instead of 4.32 nH | the bandwidth ratio row (1.03 at tt, where the model fitted to the same circuit falls from 5.20 GHz to 2.69 GHz) |
+| servo_hold_cap_small | tests/faults/servo_hold_cap_small.patch draws the stage 1 servo's hold cap 3 um on a side instead of 36 um | the offset loop phase margin row (17.6 degrees at tt) |
+| spiral_l1m_decimal | tests/faults/spiral_l1m_decimal.patch enters the main chain's stage 1 spiral as 0.45 nH instead of 4.5 nH | the bandwidth ratio row (1.03 at tt, where the bandwidth with spirals falls from 5.22 GHz to 2.68 GHz) |
 | link_via | tests/faults/core_link_via.patch stops each drain link's Metal2 drop 0.6 um short of the next gate | LVS of seitia_core |
 
 The bias start-up row has no planted case. Moving the start-up pull-down away from the gates that it
@@ -324,6 +339,12 @@ signoff/pending lists what is open, each with its reason:
   so they keep the smallest spiral that the chain search takes.
 - signoff calls every row "on the schematic" although their runs hold the extracted core, which
   stands as a tool row.
+- The transimpedance over mismatch misses on 2 of 140 samples at ff_hot_1v08 (54.67 dBOhm at worst).
+- The modes' capacitance budget (seitia/core_loads.py) leaves the chain far short of 4 GHz at
+  ss_hot, and the chain search found no sizing that carries it, so the modes may take almost no
+  capacitance on today's chain (doc/notes/chain-gain-bandwidth.md).
+- The offset loop keeps its nine-transistor OTA and rhigh low-pass, because the specified forms cost
+  the rows over mismatch (doc/notes/offset-loop-ota.md).
 
 doc/crossings.md records the three crossings outside the locked corners. doc/design_review.rst keeps
 the design review table, and doc/notes/ holds a note on each design failure met.
