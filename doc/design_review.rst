@@ -5,15 +5,15 @@ The plan was reviewed before design by reviewers who had no part in it (rows 1 t
 were raised later from the plan and the specification (rows C1 and C2). A second review after the
 first whole circuit gave findings 10 to 15, and a third, once the specification was met on commit
 5c7ce41, gave findings 16 to 20 on the modes beyond the specification and finding 21 on the spread
-over mismatch. The reviews themselves are kept in the plan's design review,
-../shared/design-review.md.
+over mismatch. The reviews themselves are kept in the plan's design review.
 
 Each row keeps the finding's failing case, its severity, what the design does about it and the test
 or run that covers it. The failing cases of rows 1 to 20 carry the reviewers' hand figures, except
 where a run is named. Every other figure names the run that made it, so you can repeat it. Rows 1
-to 20 describe the circuit of commit 5c7ce41, the one that the README and doc/datasheet.md give,
-and cite older runs only for its history. Row 21 describes commit 0701d66, which changed the bias
-and stage 1's spiral.
+to 20 describe the circuit of commit 5c7ce41 and cite older runs only for its history, except
+rows 1, 2 and 18, which give the circuit of commit fc307ef. Row 21 describes the changes from
+commit 0701d66 on, which widened the bias copy and raised stage 1's spiral. The README and
+doc/datasheet.md give the run on commit fc307ef.
 
 Every `signoff run signoff/seitia.toml` or `signoff sim signoff/seitia.toml` named here from
 commit fd37bcd on simulates the core (both chains and the bias) extracted from its drawn layout,
@@ -32,26 +32,27 @@ and every other cell from its schematic.
      - Equation 5.4 asks for 10 nH to 30 nH at the planned feedback, where the spiral model
        self-resonates below 4 GHz and its ports load every node with a few hundred ohms.
      - high
-     - Every spiral is held to 5 nH. On commit 5c7ce41 the spirals are 4.32, 0.30 and 0.30 nH,
+     - Every spiral is held to 5 nH. On commit fc307ef the spirals are 4.50, 0.30 and 0.30 nH,
        and each faces its stage input. Stage 1's spiral is derived from the exact cancellation
        condition (rows 2 and 10). Stages 2 and 3 feed back through 827 ohm and 2.42 kOhm, above
        the 194 ohm plus 1/Gm at which a spiral's feedback zero can be real, so they keep 0.30 nH,
        the smallest spiral that the chain search takes. That gap stands in signoff/pending as
-       inductor_derivation. Row 21 raises stage 1's spiral.
+       inductor_derivation.
      - `make inductors` fails on any spiral over 5 nH (test_spiral_check_fails_on_6nh). The ac
        rows at every corner.
    * - 2
      - Exact zero-pole cancellation leaves a pair with a damping of 0.5, 3.3 dB of peaking and
        30 % overshoot.
      - high
-     - The damping rule lowers stage 1's exact value in steps of 0.01 until the whole front end's
-       step overshoots by at most 6.8 % at every corner, the overshoot of a lone pair at a damping
-       of 0.65. `make inductors` on the circuits of commit 3146cba gives 5.14 nH exact at tt and a
-       factor of 0.84, so the spiral is 4.32 nH and the step overshoots by 6.62 % at worst
-       (ff_cold). In `signoff run signoff/seitia.toml` on commit 5c7ce41 the front end peaks by
-       1.35 dB at most (ff_cold). The rule was first judged on the chain model, which rings more
-       than the circuit, and gave 3.55 nH on commit fd37bcd and a pulse-timing miss (row 4,
-       doc/notes/damping-rule.md). Row 21 raises the overshoot limit to 8 %.
+     - The damping rule lowers stage 1's exact value in steps of 0.005 until the whole front end's
+       step overshoots by at most 8 % at every corner. The plan's figure, 6.8 %, the overshoot of
+       a lone pair at a damping of 0.65, cut the spiral to 4.32 nH, which left the bandwidth over
+       mismatch short at ss_hot (row 21). `make inductors` on the circuits of commit fc307ef gives
+       5.14 nH exact at tt, and the spiral is 4.50 nH (INDUCTOR_FIGURES). In `signoff run
+       signoff/seitia.toml` on commit fc307ef the front end peaks by 1.73 dB at most (ff_cold) and
+       1.78 dB over the mismatch samples. The rule was first judged on the chain model, which rings
+       more than the circuit, and gave 3.55 nH on commit fd37bcd and a pulse-timing miss (row 4,
+       doc/notes/damping-rule.md).
      - Peaking and pulse rows at every corner. The fitted poles and zeros in doc/inductors.md.
    * - 3
      - Each stage's input resistance loads the previous drain, so the planned gain split gives
@@ -253,10 +254,14 @@ and every other cell from its schematic.
        output (about 0.4 dB at 4.1 GHz), and the plan's 100 fF limit there would cost more than
        1 dB.
      - high
-     - Not built yet. The plan budgets the modes in fF first and charges them to the bandwidth at
-       ss_hot together with the mismatch rows of row 21. The chain is resized for margin with the
-       switches in the chain model, or the search's figure is recorded, and a mode never spends a
-       binding row.
+     - Not built yet. The budget is in seitia/core_loads.py: 100 fF on each d1 and d2, 50 fF on
+       each d3 and 35 fF on each output. With it on the circuit of commit 0701d66, `python3
+       tools/mode_budget.py` (core extracted) gives 2.09 GHz at ss_hot. The chain search with the
+       budget (`tools/chain_search.py ... --layout --modes`) found at best 2.81 GHz at 49.6 dBOhm on
+       its estimate, far from the 4.4 GHz and 56.3 dBOhm aimed at, so the resize is out of reach
+       with today's topology. The margin that is left holds about 0.5 fF on d3 and 1.5 fF on the
+       other nodes. This stands in signoff/pending as mode_budget
+       (doc/notes/chain-gain-bandwidth.md).
      - No row yet. The plan runs the ac testbench and the 20-sample rows at ss_hot on the
        extracted core with the switches present, and the ac testbench with one and with three
        sleeping copies on the outputs.
@@ -311,14 +316,16 @@ and every other cell from its schematic.
        an overshoot limit of 8 % instead of 6.8 %, because over mismatch the bandwidth at ss_hot
        binds first.
 
-       With the larger copy, `python3 -m seitia.mismatch_split --groups all` on commit 0701d66
-       gives a schematic transimpedance sigma of 0.449 dB at ff_hot_1v08. In `signoff run
-       signoff/seitia.toml` on commit 0701d66, over 20 samples at each of the seven corners, the
-       bandwidth is 4.011 GHz at least (ss_hot), the peaking 1.776 dB at most (ff_cold) and the
-       transimpedance 54.674 dBOhm at least (ff_hot_1v08, sample 4), with 2 of 140 samples below
-       55 dBOhm. The input noise is 1.782 uA at most over the 20 samples at ff_hot_1v08. The
-       transimpedance row stands in signoff/pending as seitia:spec:transimpedance_mismatch until
-       it is met.
+       With the larger copy, `make mismatch-split` on commit 3d68323 (the circuits of 0701d66)
+       gives a schematic transimpedance sigma of 0.449 dB at ff_hot_1v08, of which 0.383 dB is
+       still the bias copy. In `signoff run signoff/seitia.toml` on commit fc307ef, over 20
+       samples at each of the seven corners, the bandwidth is 4.011 GHz at least (ss_hot), the
+       peaking 1.776 dB at most (ff_cold) and the transimpedance 54.674 dBOhm at least
+       (ff_hot_1v08, sample 4), with 2 of 140 samples below 55 dBOhm. The input noise is 1.782 uA
+       at most over the 20 samples at ff_hot_1v08. A copy eight times the first sizing's area took
+       the power over 20 mW, and the chain search found no sizing with more transimpedance at the
+       same bandwidth (doc/notes/chain-gain-bandwidth.md), so the transimpedance row stands in
+       signoff/pending as seitia:spec:transimpedance_mismatch.
      - Rows transimpedance_mismatch, bandwidth_mismatch, peaking_mismatch and
        input_noise_mismatch of signoff/seitia.toml. doc/mismatch-split.md (`make
        mismatch-split`). doc/notes/mismatch-spread.md.

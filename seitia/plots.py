@@ -167,12 +167,16 @@ def ac_corners(spec_dir, out, label, config=corners.CONFIG):
     _, zt_limit = spec_limit("ac.zt_dbohm", config)
     _, bw_limit = spec_limit("ac.bw_ghz", config)
 
-    # Draw one line per corner
+    # Draw one line per corner, and each mismatch sample in grey behind them
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=110)
     for name, folder in runs:
         freq, zt_db, bandwidth = transimpedance_curve(folder)
         print(f"ac {name}: bandwidth {bandwidth / 1e9:.2f} GHz")
-        axis.semilogx(freq, zt_db, linewidth=1.0, label=f"{name}, {bandwidth / 1e9:.2f} GHz")
+        if SAMPLE in name:
+            axis.semilogx(freq, zt_db, color="0.75", linewidth=0.5, zorder=1)
+        else:
+            axis.semilogx(freq, zt_db, linewidth=1.0, zorder=2, label=f"{name}, {bandwidth / 1e9:.2f} GHz")
+    runs = [(name, folder) for name, folder in runs if SAMPLE not in name]
 
     # Mark the limits
     axis.axhline(zt_limit, color="black", linestyle="--", linewidth=0.8, label=f"{zt_limit:g} dBOhm")
@@ -180,7 +184,7 @@ def ac_corners(spec_dir, out, label, config=corners.CONFIG):
     axis.set_xlim(1e6, 30e9)
     axis.set_ylim(zt_limit - 25, None)
     axis.legend(fontsize=7, loc="lower left", ncol=2, title="-3 dB bandwidth", title_fontsize=7)
-    _finish(figure, axis, out, f"Differential transimpedance, 150 fF source, {len(runs)} corners\n{label}",
+    _finish(figure, axis, out, f"Differential transimpedance, 150 fF source, {len(runs)} corners, samples in grey\n{label}",
             "transimpedance (dBOhm)")
 
 
@@ -188,12 +192,16 @@ def noise_corners(spec_dir, out, label, config=corners.CONFIG):
     runs = bench_folders(spec_dir, "noise", expected_folders("noise", config))
     _, noise_limit = spec_limit("noise.in_rms_ua", config)
 
-    # Draw one line per corner
+    # Draw one line per corner, and each mismatch sample in grey behind them
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=110)
     for name, folder in runs:
         freq, density_pa, integrated_ua = input_noise(folder)
         print(f"noise {name}: {integrated_ua:.3f} uA from 1 MHz to 4 GHz")
-        axis.loglog(freq, density_pa, linewidth=1.0, label=f"{name}, {integrated_ua:.2f} uA")
+        if SAMPLE in name:
+            axis.loglog(freq, density_pa, color="0.75", linewidth=0.5, zorder=1)
+        else:
+            axis.loglog(freq, density_pa, linewidth=1.0, zorder=2, label=f"{name}, {integrated_ua:.2f} uA")
+    runs = [(name, folder) for name, folder in runs if SAMPLE not in name]
 
     # Mark the top of the integration band
     axis.axvline(NOISE_HIGH_HZ, color="grey", linestyle=":", linewidth=0.8)
@@ -203,7 +211,7 @@ def noise_corners(spec_dir, out, label, config=corners.CONFIG):
     axis.set_yticks([10, 20, 50, 100, 200])
     axis.legend(fontsize=7, loc="upper right", title=f"integrated 1 MHz to 4 GHz, limit {noise_limit:g} uA",
                 title_fontsize=7)
-    _finish(figure, axis, out, f"Input-referred noise density, {len(runs)} corners\n{label}",
+    _finish(figure, axis, out, f"Input-referred noise density, {len(runs)} corners, samples in grey\n{label}",
             "input noise (pA/sqrt(Hz))")
 
 
