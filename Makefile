@@ -45,7 +45,7 @@ sensitivity: deps layout
 
 # Run every bench that prints a row at the crossings that the locked corners leave out
 crossings: deps layout
-	$(PYTHON) -m seitia.crossings --report doc/crossings.md
+	$(PYTHON) -m seitia.crossings --report doc/crossings.md --jobs 3
 
 # Draw the core with the kit's PCells into build/gds
 layout:

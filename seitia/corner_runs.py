@@ -128,12 +128,8 @@ def read_printed(text):
     return found
 
 
-def read_run(folder, bench, corner, bench_rows, sampled=None):
-    """Figures of one signoff run folder, checked against the values that signoff judged.
-
-    A row with samples is judged at each sample, and its worst value goes into sampled by name.
-    """
-    run = Path(folder) / "spec" / bench / corner
+def _nominal_figures(run):
+    """Figures of the nominal run folder, and its log."""
     # A command bench logs to command.log, a deck to run.log
     logs = [run / name for name in ("run.log", "command.log") if (run / name).is_file()]
     if len(logs) != 1:
@@ -145,7 +141,21 @@ def read_run(folder, bench, corner, bench_rows, sampled=None):
             if name in figures and figures[name] != value:
                 raise RunError(f"{name} differs between the deck and its post-processing")
             figures[name] = value
+    return figures, log
 
+
+def read_run(folder, bench, corner, bench_rows, sampled=None):
+    """Figures of one signoff run folder, checked against the values that signoff judged.
+
+    A row with samples is judged at each sample, and its worst value goes into sampled by name.
+    """
+    run = Path(folder) / "spec" / bench / corner
+    # A bench whose rows all have samples runs no nominal device, so its figures are the samples'
+    if not run.is_dir() and bench_rows and all(row.samples for row in bench_rows):
+        log = Path(folder) / "spec" / "values.csv"
+        figures = {}
+    else:
+        figures, log = _nominal_figures(run)
     judged = {}
     values = Path(folder) / "spec" / "values.csv"
     if values.is_file():
@@ -168,7 +178,7 @@ def read_run(folder, bench, corner, bench_rows, sampled=None):
             raise RunError(f"signoff judged no value of row {row.name} at {corner}; see {log}")
         if not math.isclose(judged[(row.name, corner)], figures[figure], rel_tol=1e-4, abs_tol=1e-9):
             raise RunError(f"{figure} read as {figures[figure]:g}, but signoff judged {judged[(row.name, corner)]:g}")
-    if not figures:
+    if not figures and not sampled:
         raise RunError(f"{bench} at {corner} printed no figures; see {log}")
     return figures
 
@@ -216,8 +226,10 @@ def run_bench(bench, corner, path=GENERATED, root=ROOT, all_rows=None, samples=T
 
     sampled = {}
     figures = read_run(root / out, bench, corner, bench_rows, sampled)
-    count = summary_count(printout, bench, corner)
-    if count != len(figures):
+    if not figures:
+        if f"{bench} {corner} mismatch: " not in printout:
+            raise RunError(f"signoff printed no summary of {bench}'s samples at {corner}:\n{printout}")
+    elif (count := summary_count(printout, bench, corner)) != len(figures):
         raise RunError(f"signoff read {count} figures of {bench} at {corner}, but the logs hold {len(figures)}")
     misses = [row for row in bench_rows
               if not row.meets(sampled[row.name] if row.samples else figures[row.figure.split(".", 1)[1]])]

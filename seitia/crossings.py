@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from seitia import corner_runs, corners
@@ -111,7 +112,7 @@ def report(crossing_list, chosen, runs, all_rows, commit, netlist_words="on the 
 
     lines += ["", "## Runs", "",
               f"Each run used the generated configuration {corner_runs.GENERATED}, which includes "
-              f"{corner_runs.INCLUDED} and adds the crossings, and ran alone, one ngspice process at a time.",
+              f"{corner_runs.INCLUDED} and adds the crossings, and ran on one core, one ngspice process at a time.",
               "", "| Testbench | Crossing | Command |", "|---|---|---|"]
     lines += [f"| {bench} | {name} | `{runs[(bench, name)].command}` |" for _, bench in chosen for name in names]
     return "\n".join(lines) + "\n"
@@ -120,6 +121,7 @@ def report(crossing_list, chosen, runs, all_rows, commit, netlist_words="on the 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run every bench that prints a row at the crossings.")
     parser.add_argument("--report", type=Path, required=True, help="Markdown page to write")
+    parser.add_argument("-j", "--jobs", type=int, default=1, help="runs at once, each on one core")
     args = parser.parse_args(argv)
 
     try:
@@ -129,15 +131,15 @@ def main(argv=None):
         all_rows = corner_runs.rows()
         chosen = block_benches(corner_runs.benches(), {row.figure.split(".", 1)[0] for row in all_rows.values()})
 
-        # One bench at one crossing at a time
-        runs = {}
-        for _, bench in chosen:
-            for corner in crossing_list:
-                run = corner_runs.run_bench(bench, corner.name, all_rows=all_rows)
-                runs[(bench, corner.name)] = run
-                for row in run.misses:
-                    value = run.sampled[row.name] if row.samples else run.figures[row.figure.split('.', 1)[1]]
-                    print(f"  {row.name} missed at {corner.name}: {value:.4g} {row.unit} ({row.limit()})", flush=True)
+        # One bench at one crossing in each run
+        pairs = [(bench, corner.name) for _, bench in chosen for corner in crossing_list]
+        with ThreadPoolExecutor(args.jobs) as pool:
+            done = list(pool.map(lambda pair: corner_runs.run_bench(*pair, all_rows=all_rows), pairs))
+        runs = dict(zip(pairs, done))
+        for (_, name), run in runs.items():
+            for row in run.misses:
+                value = run.sampled[row.name] if row.samples else run.figures[row.figure.split('.', 1)[1]]
+                print(f"  {row.name} missed at {name}: {value:.4g} {row.unit} ({row.limit()})", flush=True)
     except (corner_runs.RunError, corners.ConfigError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1

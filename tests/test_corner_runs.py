@@ -158,3 +158,15 @@ def test_block_benches_add_every_bench_with_a_row():
     configured = {"ac": {}, "startup": {}, "loop": {}, "noise": {}, "pulse": {}, "load": {}}
     chosen = crossings.block_benches(configured, {"ac", "noise", "pulse"})
     assert [bench for _, bench in chosen] == ["ac", "startup", "loop", "noise", "pulse"]
+
+
+def test_bench_of_sampled_rows_alone_needs_no_nominal_run(tmp_path):
+    (tmp_path / "spec" / "supply").mkdir(parents=True)
+    lines = ["row,where,value,unit,netlist"] + [f"supply_rejection,tt sample {k},{-30 - k},dB,schematic" for k in (1, 2)]
+    (tmp_path / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+    row = Row("supply_rejection", "supply.gain_db", "dB", high=-20, samples=2)
+    sampled = {}
+    assert corner_runs.read_run(tmp_path, "supply", "tt", [row], sampled) == {}
+    assert sampled == {"supply_rejection": -31.0}
+    with pytest.raises(RunError):
+        corner_runs.read_run(tmp_path, "supply", "tt", [Row("gain", "supply.gain_db", "dB", high=-20)], {})

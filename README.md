@@ -113,7 +113,7 @@ Other targets write the committed reports:
 |---|---|---|
 | `make inductors` | doc/inductors.md | the chain model at every corner: spiral derivation, spiral order, fitted poles and zeros, largest transimpedance with every spiral derived |
 | `make sensitivity` | doc/sensitivity.md | the ac testbench at tt with one factor moved at a time (passives, each resistor family, supply, temperature, transistors) |
-| `make crossings` | doc/crossings.md | every testbench that prints a row, with its rows' mismatch samples, at the three crossings that the locked corners leave out |
+| `make crossings` | doc/crossings.md | every testbench that prints a row, with its rows' mismatch samples, at the three crossings that the locked corners leave out, three runs at once |
 | `make mismatch-split` | doc/mismatch-split.md | the ac testbench over 20 samples at ff_hot_1v08 on the schematic, with mismatch on one group of devices at a time |
 | `make layout-png` | doc/plots/seitia_core_layout.png | the drawn core, rendered with the klayout module |
 | `make coupling` | (prints) | the core's extraction, each signal net's wiring split by partner, and coupling_d3m_inp_ff |
