@@ -48,7 +48,8 @@ and every other cell from its schematic.
        step overshoots by at most 8 % at every corner. The plan's figure, 6.8 %, the overshoot of
        a lone pair at a damping of 0.65, cut the spiral to 4.32 nH, which left the bandwidth over
        mismatch short at ss_hot (row 21). `make inductors` on the circuits of commit fc307ef gives
-       5.14 nH exact at tt, and the spiral is 4.50 nH (INDUCTOR_FIGURES). In `signoff run
+       5.14 nH exact at tt and a factor of 0.875, so the spiral is 4.50 nH and the step overshoots
+       by 7.91 % at worst (ff_cold). In `signoff run
        signoff/seitia.toml` on commit fc307ef the front end peaks by 1.73 dB at most (ff_cold) and
        1.78 dB over the mismatch samples. The rule was first judged on the chain model, which rings
        more than the circuit, and gave 3.55 nH on commit fd37bcd and a pulse-timing miss (row 4,

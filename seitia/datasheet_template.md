@@ -162,16 +162,17 @@ run with each spiral's Rsi shorted, made while the tail was traced and not kept,
 
 Each spiral is the project's lumped model (seitia_spiral) outside the drawn core. Stage 1's spiral is
 derived from the zero-pole cancellation condition on the chain model (`make inductors` on the
-circuits of commit 3146cba, doc/inductors.md). The chain model carries the wire loads that the top
+circuits of commit fc307ef, doc/inductors.md). The chain model carries the wire loads that the top
 level puts on the chain's nets and the drawn core's wiring and finger fringe, as fitted on its
 extraction. The exact value is the l at which the stage's left-half-plane feedback zero meets the
 lowest real pole that it reaches, with the spiral's own Cox, Rsi, Csi, Cs and Rs set at every l:
-5.14 nH at tt, meeting the pole at 3.42 GHz. Equation 5.4 of Ghasemi, "Analysis and Design of
-Wideband CMOS Transimpedance Amplifiers Using Inductive Feedback", chapter 5, gives 11.52 nH for the
-same stage as a first estimate. The damping rule lowers the exact value in steps of 0.01 until the
-spiral is at most 5 nH and the whole front end's step overshoots by at most 6.8 % (the overshoot of
-a lone pair with a damping of 0.65) at every corner. The factor is 0.84, so the spiral is 4.32 nH,
-and the step overshoots by 6.62 % at worst (ff_cold). Stages 2 and 3 feed back through more than
+5.14 nH at tt, meeting the pole at 3.41 GHz. Equation 5.4 of Ghasemi, "Analysis and Design of
+Wideband CMOS Transimpedance Amplifiers Using Inductive Feedback", chapter 5, gives 11.64 nH for the
+same stage as a first estimate. The damping rule lowers the exact value in steps of 0.005 until the
+spiral is at most 5 nH and the whole front end's step overshoots by at most 8 % at every corner.
+The plan's 6.8 %, the overshoot of a lone pair with a damping of 0.65, left the bandwidth over
+mismatch short at ss_hot (doc/notes/damping-rule.md). The factor is 0.875, so the spiral is 4.50 nH,
+and the step overshoots by 7.91 % at worst (ff_cold). Stages 2 and 3 feed back through more than
 194 ohm plus 1/Gm, where a spiral's feedback zero is a complex pair that meets no real pole, so they
 keep 0.30 nH, the smallest spiral that the chain search takes (doc/notes/spiral-real-zero.md).
 

@@ -65,3 +65,5 @@ mismatch with it.
 In `make inductors` on the circuits of commit 0701d66, a factor of 0.88 (4.52 nH) overshot by more than
 8 % and the rule in steps of 0.01 derived 0.87 (4.47 nH), below the 4.5 nH that the sweep had met the
 rows with. The factor now falls in steps of 0.005, which reaches 0.875.
+`make inductors` on the circuits of commit fc307ef derives 0.875 (4.50 nH), with the step at 7.91 %
+of overshoot at worst (ff_cold).
