@@ -91,7 +91,10 @@ def report(crossing_list, chosen, runs, all_rows, commit, netlist_words="on the 
     lines += [f"| {block} | {bench} |" for block, bench in chosen]
     lines += ["", "Every testbench that prints a row is run, each with the mismatch samples that its rows take. A "
               "figure with a row is judged against that row's limit, and a figure without one (headroom, "
-              "intermediate values) is listed as printed. A row with samples gives its worst sample."]
+              "intermediate values) is listed as printed. A row with samples gives its worst sample. A row that the "
+              "configuration judges at named corners only (power and the typical rows at tt, the noise over "
+              "mismatch at ff_hot_1v08) is judged here against the same limit, although the specification does "
+              "not set it at these corners."]
 
     # Misses first, then every figure
     def judged(run, row):
