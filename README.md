@@ -85,11 +85,13 @@ own capacitance (doc/notes/spiral-derivation-loads.md, doc/notes/chain-gain-band
 mismatch it needed more, so the damping rule now allows 8 % of step overshoot and the spiral is
 4.5 nH (doc/notes/damping-rule.md).
 
-The third crossing, ff_cold_wcs (fast transistors, 1.32 V, -40 C, slow passives), is not a corner
-of the configuration. There the ac, startup, loop and model testbenches meet every row that they
-print: 62.10 dBOhm, 4.84 GHz, no peaking, a start-up ratio of 1, 60.7 degrees and a model bandwidth
-error of 0.09 % (`make crossings` on commit 05614e0, with the circuits of 5c7ce41, doc/crossings.md).
-The noise, supply and pulse testbenches were not run there.
+`make crossings` on commit 3c5a8f3 (the circuits of fc307ef, doc/crossings.md) runs every
+testbench that prints a row, with its mismatch samples, at the three crossings. The third crossing,
+ff_cold_wcs (fast transistors, 1.32 V, -40 C, slow passives), is not a corner of the configuration.
+There every row is met (62.06 dBOhm, 4.90 GHz and 4.74 GHz over mismatch, 1.16 uA, -31.9 dB of supply
+gain, 61.4 degrees) except the power, 22.05 mW, which the specification sets at tt alone. At
+ff_hot_1v08 the power is 21.27 mW on the same terms, and the transimpedance over mismatch misses as
+in the sign-off.
 
 ## Getting started
 
