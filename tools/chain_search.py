@@ -178,14 +178,16 @@ def add_layout_estimates(folder):
     path.write_text(text)
 
 
-def add_mode_budget(folder):
-    """Put the modes' capacitance budget on both chains and on the outputs in seitia_open."""
+def add_mode_budget(folder, budget=None, output_ff=None):
+    """Put the modes' capacitance budget (core_loads' unless given) on both chains and on the outputs
+    in seitia_open."""
     path = Path(folder) / "seitia.sp"
+    output_ff = core_loads.MODE_OUTPUT_FF if output_ff is None else output_ff
     lines = [f"{name}{side} {'inp' if side == 'm' else 'inr'} vss cparasitic c={value:.2f}f" if port == "in"
              else f"{name}{side} {port}{side} vss cparasitic c={value:.2f}f"
-             for name, port, _, value in core_loads.mode_loads() for side in "mr"]
-    if core_loads.MODE_OUTPUT_FF > 0:
-        lines += [f"XModeout{side} out{side} vss cparasitic c={core_loads.MODE_OUTPUT_FF:.2f}f" for side in "pn"]
+             for name, port, _, value in core_loads.mode_loads(budget) for side in "mr"]
+    if output_ff > 0:
+        lines += [f"XModeout{side} out{side} vss cparasitic c={output_ff:.2f}f" for side in "pn"]
     text, count = re.subn(r"^\.ends seitia_open", "\n".join(lines) + "\n.ends seitia_open", path.read_text(), flags=re.M)
     if count != 1:
         raise SizingError("seitia.sp has no single seitia_open")

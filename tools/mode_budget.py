@@ -46,13 +46,12 @@ def write_tree(scale, budget=None):
     (TREE / "build" / "gds").symlink_to(ROOT / "build" / "gds")
 
     # Set and scale the budget for this copy
-    if budget is not None:
-        core_loads.MODE_BUDGET_FF = {port: budget.get(port, 0.0) for port in core_loads.MODE_BUDGET_FF}
-        core_loads.MODE_OUTPUT_FF = budget.get("out", 0.0)
-    core_loads.MODE_BUDGET_FF = {port: value * scale for port, value in core_loads.MODE_BUDGET_FF.items()}
-    core_loads.MODE_OUTPUT_FF *= scale
-    chain_search.add_mode_budget(TREE / "circuits")
-    return TREE
+    if budget is None:
+        budget = dict(core_loads.MODE_BUDGET_FF, out=core_loads.MODE_OUTPUT_FF)
+    chains = {port: budget.get(port, 0.0) * scale for port in core_loads.MODE_BUDGET_FF}
+    output_ff = budget.get("out", 0.0) * scale
+    chain_search.add_mode_budget(TREE / "circuits", chains, output_ff)
+    return TREE, chains, output_ff
 
 
 def main(argv=None):
@@ -67,9 +66,8 @@ def main(argv=None):
         print("mode budget: no build/gds/seitia_core.gds, run make layout first", file=sys.stderr)
         return 1
 
-    tree = write_tree(args.scale, args.budget)
-    print(f"mode budget: {core_loads.MODE_BUDGET_FF} fF on each chain, {core_loads.MODE_OUTPUT_FF} fF on each output",
-          flush=True)
+    tree, chains, output_ff = write_tree(args.scale, args.budget)
+    print(f"mode budget: {chains} fF on each chain, {output_ff} fF on each output", flush=True)
     command = ["signoff", "sim", "signoff/seitia.toml", "ac", "--corner", args.corner, "--samples", str(args.samples),
                "-j", str(args.jobs), "--out", "build/mb"]
     print(f"mode budget: {' '.join(command)} in {tree}", flush=True)
