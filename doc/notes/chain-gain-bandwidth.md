@@ -85,7 +85,7 @@ of margin and the samples a sigma of 0.30 dB. Three attempts were made on it.
    with a sigma of 0.30 dB against 0.61 dB there.
 2. The bias copy eight times wider than the first sizing (XM1 40 um, XM2 160 um, XRB halved, XCc
    56 um square), tried in a copy of the project on the schematic, because the bias is part of the
-   drawn core. `signoff sim signoff/seitia.toml ac --corner ff_hot_1v08 --samples 20 --schematic`
+   drawn core. The copy was not kept. `signoff sim signoff/seitia.toml ac --corner ff_hot_1v08 --samples 20 --schematic`
    gave a sigma of 0.39 dB against 0.449 dB for commit 0701d66 on the same command, and 54.02 dBOhm at
    worst against 53.75 dBOhm. The power bench at tt on the schematic gave 20.21 mW against 19.51 mW,
    over the 20 mW limit.

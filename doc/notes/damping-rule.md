@@ -46,19 +46,22 @@ beside it. The chain search still judges the chain model's step, as an estimate 
 
 The 6.8 % limit cut stage 1's spiral to 0.84 of its exact 5.14 nH, and the bandwidth row over mismatch
 then missed at ss_hot. After the bias cure (mismatch-spread.md) the 20 samples at ss_hot spanned
-3.89 to 4.20 GHz with the extracted core and a 4.32 nH spiral. The spiral was swept on the whole front
-end with the core extracted, 20 samples at each corner:
+3.89 to 4.20 GHz with the extracted core and a 4.32 nH spiral. The spiral was then swept with
+`signoff sim signoff/seitia.toml ac pulse --samples 20`, core extracted, in copies of the project on
+the circuits of commit 0701d66 with only the spiral changed. Those copies were not kept. The 4.5 nH
+row is confirmed by `signoff run signoff/seitia.toml` on commit fc307ef, and its overshoot by
+`make inductors` on the same circuits.
 
 | Stage 1 spiral | Least bandwidth, ss_hot | Most peaking, ff_cold | Step overshoot, ff_cold |
 |---|---|---|---|
-| 4.32 nH | 3.89 GHz | | 6.6 % |
-| 4.5 nH | 4.01 GHz | 1.78 dB | 7.9 % |
-| 4.6 nH | 4.11 GHz | 1.98 dB | |
-| 4.9 nH | | 2.57 dB | |
+| 4.32 nH | 3.89 GHz | not run | 6.6 % (`make inductors` on 3146cba) |
+| 4.5 nH | 4.011 GHz | 1.776 dB | 7.91 % |
+| 4.6 nH | 4.11 GHz | 1.98 dB | not run |
+| 4.9 nH | not run | 2.57 dB | not run |
 
-At 4.5 nH the pulse amplitude error is 0.61 dB at ff_cold and 0.75 dB at ss_cold_bcs against the
-1 dB row. The limit is therefore 8 %, which admits a factor of 0.875 (4.5 nH), and 4.6 nH is left
-out because its peaking keeps no margin over mismatch. `signoff run signoff/seitia.toml` on commit
+At 4.5 nH the pulse amplitude error in the fc307ef run is 0.61 dB at ff_cold and 0.75 dB at
+ss_cold_bcs against the 1 dB row. The limit is therefore 8 %, which admits a factor of 0.875
+(4.5 nH), and 4.6 nH is left out because its peaking keeps no margin over mismatch. `signoff run signoff/seitia.toml` on commit
 0701d66 met the bandwidth (4.011 GHz least over 140 samples) and peaking (1.776 dB) rows over
 mismatch with it.
 

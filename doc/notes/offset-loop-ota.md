@@ -136,8 +136,8 @@ It did not keep the rows over mismatch. `signoff run signoff/seitia.toml` on com
 extracted) gave 3.743 GHz at worst over the 20 samples at ss_hot, with 11 of 140 samples below
 4 GHz, and 54.51 dBOhm at ff_hot_1v08 and 54.82 dBOhm at ss_cold_bcs over mismatch, where the
 nine-transistor OTA gives 4.011 GHz, 54.67 dBOhm and 55.06 dBOhm. Two causes were separated in
-copies of the project (`signoff sim signoff/seitia.toml ac --corner ss_hot --samples 0`, core
-extracted):
+copies of the project on the circuits of commit 3fdaf22 with only the offset loop changed (`signoff
+sim signoff/seitia.toml ac --corner ss_hot --samples 0`, core extracted). The copies were not kept.
 
 | Offset loop | Bandwidth at ss_hot (GHz) |
 |---|---|
