@@ -11,7 +11,7 @@ COMMIT = $(shell git rev-parse --short HEAD)
 TREE = $(shell test -z "$$(git status --porcelain --untracked-files=no)" && echo clean || echo changed)
 
 .PHONY: all deps pulse test inductors sensitivity crossings layout layout-png coupling wiring-fit signoff \
-	model pulse-train aggressor replica plots datasheet clean mismatch-split
+	model pulse-train aggressor replica plots datasheet clean mismatch-split low-gain
 
 all: pulse
 
@@ -38,6 +38,10 @@ inductors: deps
 mismatch-split: deps
 	$(PYTHON) -m seitia.mismatch_split --corner ff_hot_1v08 --report doc/mismatch-split.md \
 		--label "on $(COMMIT) ($(TREE))"
+
+# Evaluate the plan's low-gain split on a copy, ideal and with transmission gates, in both modes
+low-gain: deps layout
+	$(PYTHON) tools/low_gain.py -j 6 --samples 20 --report doc/low-gain.md --label "on $(COMMIT) ($(TREE))"
 
 # Move one factor at a time from tt and report the change in gain and bandwidth
 sensitivity: deps layout
