@@ -62,6 +62,10 @@ LINEAR_DB = 1.0
 FORMS = ("none", "ideal", "switched")
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ff_hot_1v08", "ss_cold_bcs")
 DRAIN_CORNERS = ("tt", "ss_cold")
+# Benches of the project run on the ideal form in both modes, and the figures read from each
+# (the supply gain comes from the bench's post script, in signoff's summary line; the offset loop's
+# margins from the run's log, because the summary line of the loop bench is shortened)
+EXTRA = {"supply": ("gain_db",), "loop": ("pm_dark_deg", "pm_ambient_deg", "pm_ceiling_deg")}
 
 
 class EvaluationError(RuntimeError):
@@ -172,6 +176,10 @@ def write_tree(form):
     if count != 1:
         raise EvaluationError("seitia.sp has no single .ends seitia_open")
     top.write_text(".param glo = 0\n" + text)
+    for bench in EXTRA:
+        deck = tree / "benches" / f"{bench}.sp"
+        title, _, rest = deck.read_text().partition("\n")
+        deck.write_text(f"{title}\n.param glo = 0\nRglo glo_ref 0 {{1k * (1 + glo)}}\n{rest}")
     (tree / "benches" / "low_gain.sp").write_text(deck_text())
     (tree / "benches" / "low_gain_drain.sp").write_text(deck_text(drain=True))
     config = tree / "signoff" / "seitia.toml"
@@ -226,6 +234,26 @@ def pulse_file(folder, amp):
     return found[0]
 
 
+def log_figures(tree, bench, corner, glo):
+    """Every 'name = number' line of one run's log; signoff's summary line shortens long lists.
+
+    A bench whose row misses exits with 1 and is still read; any other failure stops the evaluation."""
+    out = f"build/lg/{bench}.{corner}.glo{glo}"
+    if (tree / out).exists():
+        shutil.rmtree(tree / out)
+    command = ["signoff", "sim", "signoff/seitia.toml", bench, "--corner", corner, "--at", f"glo={glo}",
+               "--samples", "0", "-j", "1", "--out", out]
+    result = subprocess.run(command, cwd=tree, capture_output=True, text=True)
+    logs = sorted((tree / out).rglob("run.log"))
+    if result.returncode not in (0, 1) or len(logs) != 1:
+        raise EvaluationError(f"{' '.join(command)} in {tree} stopped with code {result.returncode} and "
+                              f"{len(logs)} logs:\n{result.stdout + result.stderr}")
+    if bench == "supply":
+        return parse_printout(result.stdout + result.stderr, bench, corner)
+    return {m.group(1): float(m.group(2))
+            for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", logs[0].read_text(), re.MULTILINE)}
+
+
 def figures(values, folder):
     """The row figures of one run: response, errors against linear, largest linear current."""
     zt_ohm = 10 ** (values["zt_dbohm"] / 20)
@@ -271,9 +299,17 @@ def evaluate(forms, corners, jobs):
                  for glo in ((0,) if form == "none" else (0, 1))]
     jobs_list += [(form, corner, 1, True) for form in forms if form != "none" for corner in DRAIN_CORNERS if corner in corners]
     jobs_list += [(form, corner, 0, True) for form in forms if form == "none" for corner in DRAIN_CORNERS if corner in corners]
+    jobs_list += [("ideal", corner, glo, bench) for bench in EXTRA if "ideal" in forms for corner in corners for glo in (0, 1)]
 
     def one(job):
         form, corner, glo, drain = job
+        if drain in EXTRA:
+            print(f"low gain: {form} {drain} {corner} glo={glo}", flush=True)
+            values = log_figures(trees[form], drain, corner, glo)
+            missing = [name for name in EXTRA[drain] if name not in values]
+            if missing:
+                return job, {"failed": f"printed no {', '.join(missing)}"}
+            return job, {name: values[name] for name in EXTRA[drain]}
         bench = "low_gain_drain" if drain else "low_gain"
         print(f"low gain: {form} {bench} {corner} glo={glo}", flush=True)
         return job, figures(*run(trees[form], bench, corner, glo, schematic=drain))
@@ -342,6 +378,21 @@ def report(results, forms, corners, label, sampled=None, command="python3 tools/
                 lines.append(f"| {corner} | {glo} | {f['i2_rest_ma']:.2f} | {f['i2_least_ma']:.2f} | {f['d1_mv']:.0f} | "
                              f"{f['errors'][1e-3]:+.2f} |")
             lines.append("")
+    extras = [(key, value) for key, value in results.items() if key[3] in EXTRA]
+    if extras:
+        lines += ["## Supply and loops, ideal form", "",
+                  "Each row is the project's bench (benches/supply.sp, benches/loop.sp) in the copy, run with "
+                  "`--at glo=0` and `--at glo=1`. A bench that did not finish is named with signoff's last line.", "",
+                  "| Corner | glo | Supply to output dB (1 MHz to 1 GHz) | Offset loop margin dark, "
+                  "ambient, ceiling deg |", "|---|---|---|---|"]
+        for corner in corners:
+            for glo in (0, 1):
+                supply = results.get(("ideal", corner, glo, "supply"), {})
+                loop = results.get(("ideal", corner, glo, "loop"), {})
+                s_text = supply.get("failed") or f"{supply['gain_db']:.2f}"
+                o_text = loop.get("failed") or ", ".join(f"{loop[k]:.1f}" for k in EXTRA["loop"])
+                lines.append(f"| {corner} | {glo} | {s_text} | {o_text} |")
+        lines.append("")
     for form, corner, figures_ in sampled or []:
         lines += [f"High gain with the {form} form's switches present, {figures_['command']} in its copy: "
                   f"bandwidth {figures_['least']:.3f} to {figures_['most']:.3f} GHz at {corner} (mean "
