@@ -15,8 +15,8 @@ SPEC.loader.exec_module(low_gain)
 
 def test_gate_width_gives_its_share_at_ss_cold():
     # NMOS and PMOS in parallel must give the asked resistance with the per-um figures
-    width = low_gain.gate_width_um(50.0)
-    ohm = 1 / (width / low_gain.NMOS_OHM_UM + width / low_gain.PMOS_OHM_UM)
+    width = low_gain.gate_width_um(50.0, 35e3, 24e3)
+    ohm = 1 / (width / 35e3 + width / 24e3)
     print(f"width {width:.1f} um gives {ohm:.2f} ohm")
     assert ohm == pytest.approx(50.0)
 
@@ -52,7 +52,7 @@ def test_parse_printout_keeps_benches_apart():
 
 def test_forms_place_the_split_on_both_chains():
     ideal = "\n".join(low_gain.form_lines("ideal"))
-    switched = "\n".join(low_gain.form_lines("switched"))
+    switched = "\n".join(low_gain.form_lines("switched", {"r1": 200.0, "r2": 1000.0}))
     for node in ("d1m", "d1r", "inp", "inr", "d2m", "d2r"):
         assert f" {node} " in ideal + " " and node in switched
     assert "glo > 0.5" in ideal
@@ -91,6 +91,20 @@ def test_figures_fail_on_a_missing_pulse(tmp_path):
     values = {"zt_1mhz_dbohm": 40.0, "zt_10mhz_dbohm": 40.0, "zt_dbohm": 40.0, "zt_max_dbohm": 40.5, "bw_hz": 7e9}
     with pytest.raises(low_gain.EvaluationError):
         low_gain.figures(values, tmp_path)
+
+
+def test_switch_widths_give_a_quarter_of_each_resistor():
+    widths = low_gain.switch_widths({"nmos_ohm_um": 35e3, "pmos_ohm_um": 24e3})
+    for key, ohm in (("r1", low_gain.R1_OHM), ("r2", low_gain.R2_OHM)):
+        gate_ohm = 1 / (widths[key] / 35e3 + widths[key] / 24e3)
+        assert gate_ohm == pytest.approx(low_gain.SHARE * ohm)
+
+
+def test_switch_deck_measures_both_devices_at_its_corner():
+    corner = low_gain.corners.read_corners()["ss_cold"]
+    deck = low_gain.switch_deck(corner)
+    assert "sg13_lv_nmos" in deck and "sg13_lv_pmos" in deck and "Vdd vdd 0 {vdd}" in deck
+    assert "print nmos_ohm pmos_ohm" in deck and "print off_f" in deck
 
 
 def test_the_split_is_the_one_the_docs_name():

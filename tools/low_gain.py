@@ -33,7 +33,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from seitia import measure  # noqa: E402
+from seitia import corners, measure, opread  # noqa: E402
 from seitia.benchpost import PULSE_START, PULSE_WINDOW  # noqa: E402
 
 TREE = ROOT / "build" / "low_gain"
@@ -42,20 +42,59 @@ TREE = ROOT / "build" / "low_gain"
 R1_OHM = 250.0  # d1 to the input, in parallel with the stage 1 feedback, each chain
 R2_OHM = 50.0  # d2m to d2r, a differential shunt at stage 3's gates
 
-# Each transmission gate is sized for a quarter of its resistor at ss_cold, where a sg13_lv NMOS
-# gated from 1.08 V at a 0.5 V node gives about 35 kOhm um and a PMOS gated from vss at 0.6 V about
-# 24 kOhm um (run by hand at the start of this tool, 10 um devices, L = 0.13 um).
-NMOS_OHM_UM = 35e3
-PMOS_OHM_UM = 24e3
+# Each transmission gate is sized for a quarter of its resistor at ss_cold, from the switch deck's
+# on-resistance there: a 10 um sg13_lv NMOS gated from vdd at a 0.5 V node and a 10 um PMOS gated
+# from vss at a 0.6 V node (about the levels of the input and of d1 and d2), L = 0.13 um.
 SHARE = 0.25
+SIZING_CORNER = "ss_cold"
+SWITCH_TEST_UM = 10.0
 
 
-def gate_width_um(ohm):
-    """Width of each device of a gate whose NMOS and PMOS together give `ohm` at ss_cold."""
-    return (1.0 / NMOS_OHM_UM + 1.0 / PMOS_OHM_UM) ** -1 / ohm
+def gate_width_um(ohm, nmos_ohm_um, pmos_ohm_um):
+    """Width of each device of a gate whose NMOS and PMOS together give `ohm`."""
+    return (1.0 / nmos_ohm_um + 1.0 / pmos_ohm_um) ** -1 / ohm
 
 
-SWITCH_UM = {"r1": gate_width_um(SHARE * R1_OHM), "r2": gate_width_um(SHARE * R2_OHM)}
+def switch_deck(corner):
+    """On-resistance of each switch device and the off capacitance of one terminal, at one corner."""
+    w = f"{SWITCH_TEST_UM:g}u"
+    junction = f"as={SWITCH_TEST_UM * 0.1:g}p ad={SWITCH_TEST_UM * 0.1:g}p ps={SWITCH_TEST_UM * 1.2:g}u pd={SWITCH_TEST_UM * 1.2:g}u"
+    return "\n".join([
+        f"* sg13_lv switches at {corner.name}",
+        corners.kit_header(corner),
+        "Vdd vdd 0 {vdd}",
+        "Vna na 0 0.5", "Vnb nb 0 0.49",
+        f"XMn na vdd nb 0 sg13_lv_nmos w={w} l=0.13u ng=4 {junction}",
+        "Vpa pa 0 0.6", "Vpb pb 0 0.59",
+        f"XMp pa 0 pb vdd sg13_lv_pmos w={w} l=0.13u ng=4 {junction}",
+        "Voff x 0 0.5 ac 1", "Vy y 0 0.5",
+        f"XMo x 0 y 0 sg13_lv_nmos w={w} l=0.13u ng=4 {junction}",
+        ".control", "set num_threads=1", "op",
+        "let nmos_ohm = 0.01 / abs(i(Vna))", "let pmos_ohm = 0.01 / abs(i(Vpa))",
+        "print nmos_ohm pmos_ohm",
+        "ac lin 1 1g 1g", "let off_f = abs(imag(i(Voff))) / (2 * pi * 1e9)", "print off_f",
+        ".endc", ".end", ""])
+
+
+def switch_figures(names, folder):
+    """{corner: {nmos_ohm_um, pmos_ohm_um, off_ff_per_um}} from the switch deck at each corner."""
+    all_corners = corners.read_corners()
+    result = {}
+    for name in names:
+        try:
+            log = opread.run_deck(switch_deck(all_corners[name]), Path(folder) / name, "switch")
+            values = opread.read_figures(log, ("nmos_ohm", "pmos_ohm", "off_f"))
+        except opread.SimulationError as error:
+            raise EvaluationError(f"switch deck at {name}: {error}") from error
+        result[name] = {"nmos_ohm_um": values["nmos_ohm"] * SWITCH_TEST_UM, "pmos_ohm_um": values["pmos_ohm"] * SWITCH_TEST_UM,
+                        "off_ff_per_um": values["off_f"] * 1e15 / SWITCH_TEST_UM}
+    return result
+
+
+def switch_widths(sizing):
+    """Each gate's device width from the switch figures at the sizing corner."""
+    n, p = sizing["nmos_ohm_um"], sizing["pmos_ohm_um"]
+    return {"r1": gate_width_um(SHARE * R1_OHM, n, p), "r2": gate_width_um(SHARE * R2_OHM, n, p)}
 
 AMPS_A = (10e-6, 50e-6, 100e-6, 200e-6, 400e-6, 700e-6, 1e-3, 1.5e-3, 2e-3)
 LINEAR_DB = 1.0
@@ -97,20 +136,22 @@ def gate(name, a, b, width_um):
     ]
 
 
-def switched_lines():
+def switched_lines(widths):
     lines = [
         "* low-gain split, transmission gates driven from glo (ideal drivers)",
         "Egon gon vss vdd vss {glo}",
         "Egof gof vss vdd vss {1 - glo}",
     ]
-    lines += gate("1m", "d1m", "s1m", SWITCH_UM["r1"]) + [f"R1m s1m inp {R1_OHM:g}"]
-    lines += gate("1r", "d1r", "s1r", SWITCH_UM["r1"]) + [f"R1r s1r inr {R1_OHM:g}"]
-    lines += gate("2", "d2m", "s2", SWITCH_UM["r2"]) + [f"R2 s2 d2r {R2_OHM:g}"]
+    lines += gate("1m", "d1m", "s1m", widths["r1"]) + [f"R1m s1m inp {R1_OHM:g}"]
+    lines += gate("1r", "d1r", "s1r", widths["r1"]) + [f"R1r s1r inr {R1_OHM:g}"]
+    lines += gate("2", "d2m", "s2", widths["r2"]) + [f"R2 s2 d2r {R2_OHM:g}"]
     return lines
 
 
-def form_lines(form):
-    return {"none": lambda: ["* no low-gain split"], "ideal": ideal_lines, "switched": switched_lines}[form]()
+def form_lines(form, widths=None):
+    if form == "switched":
+        return switched_lines(widths)
+    return {"none": lambda: ["* no low-gain split"], "ideal": ideal_lines}[form]()
 
 
 def deck_text(drain=False):
@@ -159,7 +200,7 @@ def deck_text(drain=False):
     return "\n".join(lines)
 
 
-def write_tree(form):
+def write_tree(form, widths=None):
     tree = TREE / form
     if tree.exists():
         shutil.rmtree(tree)
@@ -171,7 +212,7 @@ def write_tree(form):
     (tree / "build" / "gds").symlink_to(ROOT / "build" / "gds")
 
     top = tree / "circuits" / "seitia.sp"
-    text, count = re.subn(r"^\.ends seitia_open", "\n".join(form_lines(form)) + "\n.ends seitia_open", top.read_text(),
+    text, count = re.subn(r"^\.ends seitia_open", "\n".join(form_lines(form, widths)) + "\n.ends seitia_open", top.read_text(),
                           flags=re.MULTILINE)
     if count != 1:
         raise EvaluationError("seitia.sp has no single .ends seitia_open")
@@ -293,13 +334,14 @@ def largest_linear(errors, limit=LINEAR_DB):
     return last
 
 
-def evaluate(forms, corners, jobs):
-    trees = {form: write_tree(form) for form in forms}
-    jobs_list = [(form, corner, glo, False) for form in forms for corner in corners
+def evaluate(forms, corner_names, jobs, widths):
+    trees = {form: write_tree(form, widths) for form in forms}
+    jobs_list = [(form, corner, glo, False) for form in forms for corner in corner_names
                  for glo in ((0,) if form == "none" else (0, 1))]
-    jobs_list += [(form, corner, 1, True) for form in forms if form != "none" for corner in DRAIN_CORNERS if corner in corners]
-    jobs_list += [(form, corner, 0, True) for form in forms if form == "none" for corner in DRAIN_CORNERS if corner in corners]
-    jobs_list += [("ideal", corner, glo, bench) for bench in EXTRA if "ideal" in forms for corner in corners for glo in (0, 1)]
+    jobs_list += [(form, corner, 1, True) for form in forms if form != "none" for corner in DRAIN_CORNERS if corner in corner_names]
+    jobs_list += [(form, corner, 0, True) for form in forms if form == "none" for corner in DRAIN_CORNERS if corner in corner_names]
+    jobs_list += [("ideal", corner, glo, bench) for bench in EXTRA if "ideal" in forms for corner in corner_names
+                  for glo in (0, 1)]
 
     def one(job):
         form, corner, glo, drain = job
@@ -339,7 +381,8 @@ def sampled_bandwidth(form, corner, samples, jobs=1):
             "below_4": sum(v < 4 for v in values), "command": " ".join(command)}
 
 
-def report(results, forms, corners, label, sampled=None, command="python3 tools/low_gain.py"):
+def report(results, forms, corners, label, sampled=None, command="python3 tools/low_gain.py", switches=None,
+           widths=None):
     lines = [
         "# Low-gain split, evaluated",
         "",
@@ -349,10 +392,20 @@ def report(results, forms, corners, label, sampled=None, command="python3 tools/
         "core (`--schematic`), where the stage 2 device can be probed. No figure here is a sign-off row.",
         "",
         f"Split: R1 = {R1_OHM:g} ohm from d1 to the input of each chain, R2 = {R2_OHM:g} ohm from d2m to d2r.",
-        f"Switched form: transmission gates of {SWITCH_UM['r1']:.0f} um (R1) and {SWITCH_UM['r2']:.0f} um (R2)",
-        "per device, L = 0.13 um, a quarter of each resistor at ss_cold.",
+        f"Switched form: transmission gates of {widths['r1']:.0f} um (R1) and {widths['r2']:.0f} um (R2)",
+        f"per device, L = 0.13 um, a quarter of each resistor at {SIZING_CORNER} by the switch deck below.",
         "",
+        f"Switch deck (ngspice on the kit's models, {SWITCH_TEST_UM:g} um devices, figures per um): NMOS gated from vdd at",
+        "0.5 V, PMOS gated from vss at 0.6 V, and one terminal of an NMOS that is off, at 1 GHz.",
+        "",
+        "| Corner | NMOS kOhm um | PMOS kOhm um | Gate of both kOhm um | Off terminal fF/um | Gate Ron x Coff ps |",
+        "|---|---|---|---|---|---|",
     ]
+    for corner, f in (switches or {}).items():
+        both = gate_width_um(1.0, f["nmos_ohm_um"], f["pmos_ohm_um"])
+        lines.append(f"| {corner} | {f['nmos_ohm_um'] / 1e3:.2f} | {f['pmos_ohm_um'] / 1e3:.2f} | {both / 1e3:.2f} | "
+                     f"{f['off_ff_per_um']:.3f} | {both * 2 * f['off_ff_per_um'] * 1e-3:.2f} |")
+    lines.append("")
     for form in forms:
         lines += [f"## Form: {form}", "",
                   "| Corner | glo | Zt 1 MHz | Zt 10 MHz | Zt 100 MHz | Step | BW GHz | Peaking dB | 1 mA error dB | "
@@ -411,7 +464,7 @@ def main(argv=None):
                         help="also run the ac bench over this many samples at ss_hot in high gain, switches present")
     args = parser.parse_args(argv)
     forms = [f for f in args.form.split(",") if f]
-    corners = [c for c in args.corner.split(",") if c]
+    corner_names = [c for c in args.corner.split(",") if c]
     unknown = [f for f in forms if f not in FORMS]
     if unknown:
         raise SystemExit(f"low gain: unknown form {', '.join(unknown)}; known: {', '.join(FORMS)}")
@@ -419,7 +472,11 @@ def main(argv=None):
         print("low gain: no build/gds/seitia_core.gds, run make layout first", file=sys.stderr)
         return 1
     try:
-        results = evaluate(forms, corners, args.jobs)
+        switches = switch_figures(corner_names, TREE / "switch")
+        if SIZING_CORNER not in switches:
+            raise EvaluationError(f"the gates are sized at {SIZING_CORNER}, which --corner leaves out")
+        widths = switch_widths(switches[SIZING_CORNER])
+        results = evaluate(forms, corner_names, args.jobs, widths)
         sampled = []
         if args.samples:
             for form in [f for f in forms if f != "none"] + (["none"] if "none" in forms else []):
@@ -428,7 +485,7 @@ def main(argv=None):
         print(f"low gain: {error}", file=sys.stderr)
         return 1
     command = " ".join(["python3 tools/low_gain.py", *[a for a in (argv if argv is not None else sys.argv[1:]) if not a.startswith("--label") and a != args.label]])
-    text = report(results, forms, corners, args.label, sampled, command)
+    text = report(results, forms, corner_names, args.label, sampled, command, switches, widths)
     print(text)
     if args.report:
         args.report.write_text(text)
