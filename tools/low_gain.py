@@ -34,6 +34,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from seitia import corners, measure, opread  # noqa: E402
+from seitia.project_copy import copy_project  # noqa: E402
 from seitia.benchpost import PULSE_START, PULSE_WINDOW  # noqa: E402
 
 TREE = ROOT / "build" / "low_gain"
@@ -104,7 +105,8 @@ DRAIN_CORNERS = ("tt", "ss_cold")
 # Benches of the project run on the ideal form in both modes, and the figures read from each
 # (the supply gain comes from the bench's post script, in signoff's summary line; the offset loop's
 # margins from the run's log, because the summary line of the loop bench is shortened)
-EXTRA = {"supply": ("gain_db",), "loop": ("pm_dark_deg", "pm_ambient_deg", "pm_ceiling_deg")}
+EXTRA = {"supply": ("gain_db",), "loop": ("dc_gain_dark_db", "pm_dark_deg", "pm_ambient_deg", "pm_ceiling_deg")}
+MARGINS = ("pm_dark_deg", "pm_ambient_deg", "pm_ceiling_deg")
 
 
 class EvaluationError(RuntimeError):
@@ -201,15 +203,7 @@ def deck_text(drain=False):
 
 
 def write_tree(form, widths=None):
-    tree = TREE / form
-    if tree.exists():
-        shutil.rmtree(tree)
-    tree.mkdir(parents=True)
-    for folder in ("benches", "signoff", "circuits"):
-        shutil.copytree(ROOT / folder, tree / folder)
-    (tree / "seitia").symlink_to(ROOT / "seitia")
-    (tree / "build").mkdir()
-    (tree / "build" / "gds").symlink_to(ROOT / "build" / "gds")
+    tree = copy_project(TREE / form, ROOT)
 
     top = tree / "circuits" / "seitia.sp"
     text, count = re.subn(r"^\.ends seitia_open", "\n".join(form_lines(form, widths)) + "\n.ends seitia_open", top.read_text(),
@@ -348,6 +342,9 @@ def evaluate(forms, corner_names, jobs, widths):
         if drain in EXTRA:
             print(f"low gain: {form} {drain} {corner} glo={glo}", flush=True)
             values = log_figures(trees[form], drain, corner, glo)
+            if drain == "loop" and "dc_gain_dark_db" in values and values["dc_gain_dark_db"] <= 0:
+                # an offset loop whose gain never reaches 0 dB has no crossing and no margin to print
+                return job, {"dc_gain_dark_db": values["dc_gain_dark_db"], "failed": "no crossing"}
             missing = [name for name in EXTRA[drain] if name not in values]
             if missing:
                 return job, {"failed": f"printed no {', '.join(missing)}"}
@@ -436,18 +433,20 @@ def report(results, forms, corners, label, sampled=None, command="python3 tools/
         lines += ["## Supply and loops, ideal form", "",
                   "Each row is the project's bench (benches/supply.sp, benches/loop.sp) in the copy, run with "
                   "`--at glo=0` and `--at glo=1`. A bench that did not finish is named with signoff's last line.", "",
-                  "| Corner | glo | Supply to output dB (1 MHz to 1 GHz) | Offset loop margin dark, "
-                  "ambient, ceiling deg |", "|---|---|---|---|"]
+                  "| Corner | glo | Supply to output dB (1 MHz to 1 GHz) | Offset loop gain at 1 Hz, dark, dB | "
+                  "Offset loop margin dark, ambient, ceiling deg |", "|---|---|---|---|---|"]
         for corner in corners:
             for glo in (0, 1):
                 supply = results.get(("ideal", corner, glo, "supply"), {})
                 loop = results.get(("ideal", corner, glo, "loop"), {})
                 s_text = supply.get("failed") or f"{supply['gain_db']:.2f}"
-                o_text = loop.get("failed") or ", ".join(f"{loop[k]:.1f}" for k in EXTRA["loop"])
-                lines.append(f"| {corner} | {glo} | {s_text} | {o_text} |")
+                g_text = f"{loop['dc_gain_dark_db']:.1f}" if "dc_gain_dark_db" in loop else ""
+                o_text = loop.get("failed") or ", ".join(f"{loop[k]:.1f}" for k in MARGINS)
+                lines.append(f"| {corner} | {glo} | {s_text} | {g_text} | {o_text} |")
         lines.append("")
     for form, corner, figures_ in sampled or []:
-        lines += [f"High gain with the {form} form's switches present, {figures_['command']} in its copy: "
+        present = "no split" if form == "none" else f"the {form} form's split present and open"
+        lines += [f"High gain with {present}, `{figures_['command']}` in its copy: "
                   f"bandwidth {figures_['least']:.3f} to {figures_['most']:.3f} GHz at {corner} (mean "
                   f"{figures_['mean']:.3f} GHz), {figures_['below_4']} samples below 4 GHz.", ""]
     return "\n".join(lines)

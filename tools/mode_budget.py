@@ -9,7 +9,6 @@ drawn core extracted. The rows it prints are those of the copy, not a sign-off.
 """
 
 import argparse
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -20,6 +19,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import chain_search  # noqa: E402
 from seitia import core_loads  # noqa: E402
+from seitia.project_copy import copy_project  # noqa: E402
 
 TREE = ROOT / "build" / "mode_budget"
 
@@ -36,14 +36,7 @@ def parse_budget(text):
 
 
 def write_tree(scale, budget=None):
-    if TREE.exists():
-        shutil.rmtree(TREE)
-    TREE.mkdir(parents=True)
-    for folder in ("benches", "signoff", "circuits"):
-        shutil.copytree(ROOT / folder, TREE / folder)
-    (TREE / "seitia").symlink_to(ROOT / "seitia")
-    (TREE / "build").mkdir()
-    (TREE / "build" / "gds").symlink_to(ROOT / "build" / "gds")
+    copy_project(TREE, ROOT)
 
     # Set and scale the budget for this copy
     if budget is None:
