@@ -124,6 +124,7 @@ Other targets write the committed reports:
 | `make pulse-train` | doc/pulse-train.md, doc/plots/pulse_train.png | 2,000 returns of random amplitude and spacing on the model fitted at every corner |
 | `make aggressor` | doc/aggressor.md, doc/plots/aggressor.png | a 30 mV, 312.5 MHz square wave on vdd and one 10 uA return on the model at every corner |
 | `python3 tools/mode_budget.py` | (prints) | the ac testbench with the modes' capacitance budget on the chains and outputs, core extracted |
+| `make low-gain` | doc/low-gain.md | the plan's low-gain split on a copy, with ideal switches and with transmission gates sized at ss_cold, in both modes at every corner, core extracted; the switch deck at every corner; the ac testbench over 20 samples at ss_hot with each form's switches present |
 | `make replica` | build/replica/replica.json | the replica chain's share of current and output noise on the schematic at tt |
 | `make datasheet` | doc/datasheet.md and its plots | the pages above from the last `make signoff`, which stamps its commit |
 

@@ -267,6 +267,17 @@ doc/pulse-train.md) sends 2,000 returns of random amplitude and spacing, and the
 ![Pulse train on the model](plots/pulse_train.png)
 ![Supply aggressor on the model](plots/aggressor.png)
 
+## Low-gain mode
+
+seitia has no low-gain mode and no pin glo. A mode 20 dB lower, for returns up to 1 mA, was
+evaluated on a copy before it was built (`make low-gain`, doc/low-gain.md, doc/notes/low-gain-mode.md).
+R1 from d1 to the input of each chain and R2 between d2m and d2r, through ideal switches, give a step
+of about 19 to 21 dB down to DC, more than 6 GHz and a 1 mA pulse within about 1 dB. But sg13_lv
+switches on these 0.5 to 0.6 V nodes have an on-resistance times off-capacitance of tens of
+picoseconds at ss_cold. Gates wide enough to hold the step take the high-gain bandwidth far below
+4 GHz, where the chain has about 0.01 GHz of margin over mismatch. The high-gain chain itself stays
+within 1 dB of linear up to about 0.3 to 0.56 mA at most corners (doc/low-gain.md, form none).
+
 ## Open items
 
 signoff/pending lists what is open:
