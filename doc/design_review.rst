@@ -12,8 +12,9 @@ or run that covers it. The failing cases of rows 1 to 20 carry the reviewers' ha
 where a run is named. Every other figure names the run that made it, so you can repeat it. Rows 1
 to 20 describe the circuit of commit 5c7ce41 and cite older runs only for its history, except
 rows 1, 2 and 18, which give the circuit of commit fc307ef. Row 21 describes the changes from
-commit 0701d66 on, which widened the bias copy and raised stage 1's spiral. The README and
-doc/datasheet.md give the run on commit fc307ef.
+commit 0701d66 on, which widened the bias copy and raised stage 1's spiral. Rows 16 to 18 also
+give the evaluation of the low-gain split by `make low-gain` on commit 5fc54a0, whose circuits are
+those of commit fc307ef. The README and doc/datasheet.md give the run on commit fc307ef.
 
 Every `signoff run signoff/seitia.toml` or `signoff sim signoff/seitia.toml` named here from
 commit fd37bcd on simulates the core (both chains and the bias) extracted from its drawn layout,
@@ -227,11 +228,17 @@ and every other cell from its schematic.
        four 100 to 200 ohm elements). With a buildable 5 pF the step at 100 MHz is about 2 dB, and
        a 1 mA pulse peaks about 15 dB above linear.
      - high
-     - Not built yet. The plan holds the step down to DC with switched resistors between nodes
-       that the loops hold at one DC level (d1 and d2, d3m and d3r), and lets the offset loop's
-       transconductance switch with glo to keep its crossing.
-     - No row yet. The plan runs the ac testbench in low gain at 1, 10 and 100 MHz and a 1 mA
-       pulse in low gain at every corner.
+     - Not built. The split that `make low-gain` evaluates on a copy keeps the step down to DC:
+       R1 from d1 to each input and R2 between d2m and d2r, both between nodes at one DC level.
+       With ideal switches the transimpedance at 1 and 10 MHz is within 0.6 dB of its 100 MHz
+       value at every corner. The offset loop's gain falls with the chain's, to -2.4 dB at 1 Hz at
+       ss_hot, so its transconductance would have to switch with glo. The switches do not fit (row
+       18), so the low-gain items stand in signoff/pending (doc/notes/low-gain-mode.md).
+     - `make low-gain` on commit 5fc54a0 (doc/low-gain.md): the low-gain deck of the copy (ac response
+       at 1, 10 and 100 MHz, pulses of 10 uA to 2 mA) at every corner in both modes, core
+       extracted, with ideal switches and with transmission gates, and the supply and loop
+       testbenches with ideal switches. No row of signoff/seitia.toml runs it, because no mode is
+       built.
    * - 17
      - At 1 mA stage 2's gate swings about three times its linear range. Stage 2 runs at an
        overdrive of about 0.22 to 0.27 V, so 1 dB is reached at 48 to 60 mV on d1, while stage
@@ -239,13 +246,17 @@ and every other cell from its schematic.
        open loop, worst at ss_cold, and the peak-time row goes with it. Gain removed after d1
        cannot help.
      - high
-     - Not built yet. In low gain the plan brings inp to d1 to about 50 ohm or less, by switching
-       part of Rf1 or by stage 2's lower input impedance, and checks stage 1's cancellation, the
-       peaking and the bandwidth again in low gain. If 1 mA is out of reach, the chain model
-       states the current reached.
-     - No row yet. The plan runs a 1 mA transient on the chain model before sizing, and the
-       low-gain pulse testbench at ss_cold and tt, printing d1's excursion and stage 2's least
-       drain current.
+     - Not built. With ideal switches, R1 of 250 ohm brings inp to d1 to about 70 ohm: d1 moves
+       by 70 to 74 mV at 1 mA, and stage 2's least drain current is 1.17 mA at tt and 0.72 mA at
+       ss_cold (0.44 mA and 0.15 mA in high gain). A 1 mA pulse is within 1 dB of linear at five
+       corners, at -1.47 dB at ff_cold and +1.07 dB at ss_cold_bcs. So stage 2 takes more than the
+       finding's 50 mV. The largest current within 1 dB is 0.89 to 1.93 mA, except at
+       ss_cold_bcs, where the error passes 1 dB near 0.26 mA and comes back. The high-gain chain
+       stays within 1 dB to 0.47 to 0.56 mA at five corners.
+     - `make low-gain` on commit 5fc54a0: the whole front end in a copy, not the linear chain model,
+       which has no large-signal form. Pulses of 10 uA to 2 mA at every corner in both modes print
+       d1's excursion and the largest current within 1 dB. The same deck on the schematic core at
+       tt and ss_cold prints stage 2's least drain current.
    * - 18
      - The mode switches spend more than the whole bandwidth margin. At ss_hot the bandwidth has
        3.5 % of margin (4.14 GHz in `signoff run signoff/seitia.toml` on commit 5c7ce41) and falls
@@ -255,17 +266,21 @@ and every other cell from its schematic.
        output (about 0.4 dB at 4.1 GHz), and the plan's 100 fF limit there would cost more than
        1 dB.
      - high
-     - Not built yet. The budget is in seitia/core_loads.py: 100 fF on each d1 and d2, 50 fF on
+     - Not built. The budget is in seitia/core_loads.py: 100 fF on each d1 and d2, 50 fF on
        each d3 and 35 fF on each output. With it on the circuit of commit 0701d66, `python3
        tools/mode_budget.py` (core extracted) gives 2.09 GHz at ss_hot. The chain search with the
        budget (`tools/chain_search.py ... --layout --modes`) found at best 2.81 GHz at 49.6 dBOhm on
        its estimate, far from the 4.4 GHz and 56.3 dBOhm aimed at, so the resize is out of reach
        with today's topology. The margin that is left holds about 0.5 fF on d3 and 1.5 fF on the
        other nodes. This stands in signoff/pending as mode_budget
-       (doc/notes/chain-gain-bandwidth.md).
-     - No row yet. The plan runs the ac testbench and the 20-sample rows at ss_hot on the
-       extracted core with the switches present, and the ac testbench with one and with three
-       sleeping copies on the outputs.
+       (doc/notes/chain-gain-bandwidth.md). The transmission gates that the low-gain split needs at
+       ss_cold, measured by the switch deck of `make low-gain` (24.2 kOhm um and 0.54 fF per um on
+       each terminal), are 387 um and 1933 um per device. Present and open, they take the high-gain
+       bandwidth at ss_hot to 0.415 to 0.429 GHz over 20 samples, so no low-gain mode is built.
+     - `make low-gain` on commit 5fc54a0: the ac testbench over 20 samples at ss_hot on the extracted
+       core with the gates present and open, and without them (4.011 to 4.375 GHz). The ac
+       testbench with sleeping copies on the outputs belongs to power-down, which is not built
+       and has no run yet.
    * - 19
      - The bias start-up branch defeats power-down. XS1 always pulls its sense node up, and once
        vbn falls XS2 releases it and XS3 pulls vpg to vss. Against a switch that lifts vpg it

@@ -432,7 +432,8 @@ def report(results, forms, corners, label, sampled=None, command="python3 tools/
     if extras:
         lines += ["## Supply and loops, ideal form", "",
                   "Each row is the project's bench (benches/supply.sp, benches/loop.sp) in the copy, run with "
-                  "`--at glo=0` and `--at glo=1`. A bench that did not finish is named with signoff's last line.", "",
+                  "`--at glo=0` and `--at glo=1`. Where the offset loop's gain at 1 Hz is below 0 dB, the loop has "
+                  "no crossing and no margin.", "",
                   "| Corner | glo | Supply to output dB (1 MHz to 1 GHz) | Offset loop gain at 1 Hz, dark, dB | "
                   "Offset loop margin dark, ambient, ceiling deg |", "|---|---|---|---|---|"]
         for corner in corners:
