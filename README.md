@@ -35,7 +35,8 @@ replica chain, the behavioural model and the long records on it. It is generated
 from the last sign-off run. No logic acts in this IP, so no logic testbench, flow or logic fault
 applies.
 
-Figures from `signoff run signoff/seitia.toml` on commit fc307ef, which ended in SIGNOFF OPEN: every
+Figures from `signoff run signoff/seitia.toml` on commit e377897 (`make signoff`; its circuits are those
+of commit fc307ef, and every figure below is the same as that run's), which ended in SIGNOFF OPEN: every
 row is met except the transimpedance over mismatch, which stands in signoff/pending. Every row
 simulates the core (both chains and the bias) extracted from its drawn layout, with capacitance
 only, and the spirals, the offset loop, the buffer and the servos from their schematic netlists. The
@@ -105,7 +106,7 @@ installed on the design machines and in CI. Two commands set everything up and r
 | `make test` | Installs the Python packages and runs the tests (`python3 -m pytest -v tests`) |
 
 `make signoff` draws the core and runs the whole sign-off, which took 12 minutes on 4 cores for
-commit fc307ef. `make layout` draws the core into build/gds/seitia_core.gds, and every configuration
+commit fc307ef and 6 min 35 s on 8 cores for commit e377897. `make layout` draws the core into build/gds/seitia_core.gds, and every configuration
 simulates that drawing, so run it again after any change to layout/ or to the core's netlists. Every
 package that the project imports (numpy, scipy, matplotlib, pytest) is served by PyPI.
 
