@@ -12,8 +12,8 @@ loops hold at one DC level, starting at stage 1 (the plan's design review, findi
 ## What was found
 
 Every figure below is from `make low-gain` (tools/low_gain.py). Its report, doc/low-gain.md, names
-the commit that it ran on. It adds the split to a copy of the project at the top level, beside the extracted
-core, in two forms: ideal switches, and transmission gates of sg13_lv devices.
+the commit that it ran on. It adds the split to a copy of the project at the top level, beside the
+extracted core, in two forms: ideal switches, and transmission gates of sg13_lv devices.
 
 **The split reaches most rows with ideal switches.** R1 = 250 ohm from d1 to the input of each chain
 (in parallel with stage 1's feedback) and R2 = 50 ohm between d2m and d2r (a differential shunt at
@@ -33,8 +33,8 @@ and 0.72 mA at ss_cold, against 0.44 mA and 0.15 mA in high gain. So stage 2 tak
 The offset loop does not keep its crossing. Its gain at 1 Hz falls with the chain's, from 20.2 to
 27.1 dB in high gain to -2.4 to 8.2 dB in low gain. Its margins in the dark, with ambient and at the
 ceiling rise to 104 to 157 degrees at six corners. At ss_hot it has no crossing, and at every corner
-it would leave most of an ambient step uncancelled. Its OTA's transconductance would
-have to switch with glo, as the plan says.
+it would leave most of an ambient step uncancelled. Its OTA's transconductance would have to switch
+with glo, as the plan says.
 
 The high-gain chain is already within 1 dB up to 467 to 559 uA at five corners (299 uA at ff_cold),
 so the plan's 100 to 200 uA for it is low. At ss_cold_bcs the error passes 1 dB near 140 uA and comes
@@ -44,7 +44,7 @@ back, and the report gives 140 uA there.
 NMOS gated from vdd at a 0.5 V node, and a PMOS gated from vss at a 0.6 V node with its well at vdd.
 At ss_cold (vdd 1.08 V) it gives 34.6 kOhm um for the NMOS and 79.9 kOhm um for the PMOS, 24.2 kOhm
 um for a gate of both, and 0.54 fF per um on each terminal of a device that is off. At ss_cold the
-gate's Ron times its two terminals' capacitance is 26 ps, against 1.4 to 3.0 ps at the tt and ff
+gate's Ron times the capacitance that its two devices put on one node is 26 ps, against 1.4 to 3.0 ps at the tt and ff
 corners, and Ron spreads 18 times over the corners. Each gate is sized for a quarter of its resistor
 at ss_cold, so that Ron does not move the 20 +- 2 dB step. That takes 387 um of each device for R1
 and 1933 um for R2, some 0.4 pF on d1 and on the input (through R1) and 2 pF on d2. With those gates
