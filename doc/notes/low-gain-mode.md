@@ -44,8 +44,8 @@ back, and the report gives 140 uA there.
 NMOS gated from vdd at a 0.5 V node, and a PMOS gated from vss at a 0.6 V node with its well at vdd.
 At ss_cold (vdd 1.08 V) it gives 34.6 kOhm um for the NMOS and 79.9 kOhm um for the PMOS, 24.2 kOhm
 um for a gate of both, and 0.54 fF per um on each terminal of a device that is off. At ss_cold the
-gate's Ron times the capacitance that its two devices put on one node is 26 ps, against 1.4 to 3.0 ps at the tt and ff
-corners, and Ron spreads 18 times over the corners. Each gate is sized for a quarter of its resistor
+gate's Ron times the capacitance that its two devices put on one node is 26 ps, against 1.4 to
+3.0 ps at the tt and ff corners, and Ron spreads 18 times over the corners. Each gate is sized for a quarter of its resistor
 at ss_cold, so that Ron does not move the 20 +- 2 dB step. That takes 387 um of each device for R1
 and 1933 um for R2, some 0.4 pF on d1 and on the input (through R1) and 2 pF on d2. With those gates
 present and open, the high-gain bandwidth at ss_hot is 0.415 to 0.429 GHz over 20 samples, against
