@@ -33,6 +33,13 @@ def test_largest_linear_takes_magnitudes_and_the_last_amplitude():
     assert low_gain.largest_linear({10e-6: 0.0, 1e-3: -2.0}) == pytest.approx(10e-6 + 990e-6 * 0.5)
 
 
+def test_ideal_form_takes_its_high_gain_from_the_circuit_as_it_is():
+    # an open ideal switch is absent, so the ideal form runs low gain alone against the form none
+    assert low_gain.modes("ideal") == (1,) and low_gain.high_gain_form("ideal") == "none"
+    assert low_gain.modes("switched") == (0, 1) and low_gain.high_gain_form("switched") == "switched"
+    assert low_gain.modes("none") == (0,)
+
+
 def test_parse_printout_reads_one_summary():
     text = "low_gain tt glo=1.0: zt_dbohm=37.5, bw_hz=7.06e+09\nNot a sign-off.\n"
     assert low_gain.parse_printout(text, "low_gain", "tt") == {"zt_dbohm": 37.5, "bw_hz": 7.06e9}

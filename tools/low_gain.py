@@ -11,7 +11,9 @@ beside the extracted core, with a parameter glo (1 is low gain):
 - ideal: R1 from d1 to the input of each chain and R2 between d2m and d2r, present only when glo is 1,
   through ideal switches that carry no capacitance.
 - switched: the same resistors through transmission gates of sg13_lv devices, gated from vdd and vss,
-  each as wide as its share of the split needs at ss_cold (SWITCH_UM).
+  each as wide as its share of the split needs at ss_cold by the switch deck (switch_widths).
+
+The ideal form's high gain is the circuit as it is, so its step is taken against the form none.
 
 signoff simulates the deck benches/low_gain.sp of the copy (ac response, and 1 ns pulses from 10 uA to
 2 mA) at each corner in both modes, and with --schematic at tt and ss_cold, where the stage 2 device of
@@ -39,7 +41,8 @@ from seitia.benchpost import PULSE_START, PULSE_WINDOW  # noqa: E402
 
 TREE = ROOT / "build" / "low_gain"
 
-# The split, sized on the schematic core at tt and ss_cold (about 19 dB, 1 mA within 0.5 dB)
+# The split, chosen by runs by hand on the schematic core at tt and ss_cold (not kept); the report
+# gives what it reaches on the extracted core
 R1_OHM = 250.0  # d1 to the input, in parallel with the stage 1 feedback, each chain
 R2_OHM = 50.0  # d2m to d2r, a differential shunt at stage 3's gates
 
@@ -224,9 +227,6 @@ def write_tree(form, widths=None):
     return tree
 
 
-LINE = re.compile(r"^(\w+) (\S+)(?: \(([^)]*)\))?: (.*)$")
-
-
 def parse_printout(text, bench, corner):
     """{name: value} of the one summary line that signoff printed for bench at corner."""
     found = []
@@ -246,20 +246,27 @@ def parse_printout(text, bench, corner):
     return found[0]
 
 
-def run(tree, bench, corner, glo, schematic=False):
-    """signoff sim of one bench at one corner in one mode; its printed figures and its folder."""
-    out = f"build/lg/{bench}.{corner}.glo{glo}"
-    if (tree / out).exists():
-        shutil.rmtree(tree / out)
+def simulate(tree, bench, corner, glo, schematic=False):
+    """signoff sim of one bench at one corner in one mode, into a fresh folder of the copy.
+
+    Returns the command, its exit code, its printout and the run folder."""
+    out = tree / f"build/lg/{bench}.{corner}.glo{glo}"
+    if out.exists():
+        shutil.rmtree(out)
     command = ["signoff", "sim", "signoff/seitia.toml", bench, "--corner", corner, "--at", f"glo={glo}",
-               "--samples", "0", "-j", "1", "--out", out]
+               "--samples", "0", "-j", "1", "--out", str(out.relative_to(tree))]
     if schematic:
         command.append("--schematic")
     result = subprocess.run(command, cwd=tree, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    if result.returncode != 0:
-        raise EvaluationError(f"{' '.join(command)} in {tree} stopped with code {result.returncode}:\n{text}")
-    return parse_printout(text, bench, corner), tree / out
+    return f"{' '.join(command)} in {tree}", result.returncode, result.stdout + result.stderr, out
+
+
+def run(tree, bench, corner, glo, schematic=False):
+    """The low-gain deck's printed figures and its folder; any exit but 0 stops the evaluation."""
+    command, code, text, out = simulate(tree, bench, corner, glo, schematic)
+    if code != 0:
+        raise EvaluationError(f"{command} stopped with code {code}:\n{text}")
+    return parse_printout(text, bench, corner), out
 
 
 def pulse_file(folder, amp):
@@ -273,18 +280,12 @@ def log_figures(tree, bench, corner, glo):
     """Every 'name = number' line of one run's log; signoff's summary line shortens long lists.
 
     A bench whose row misses exits with 1 and is still read; any other failure stops the evaluation."""
-    out = f"build/lg/{bench}.{corner}.glo{glo}"
-    if (tree / out).exists():
-        shutil.rmtree(tree / out)
-    command = ["signoff", "sim", "signoff/seitia.toml", bench, "--corner", corner, "--at", f"glo={glo}",
-               "--samples", "0", "-j", "1", "--out", out]
-    result = subprocess.run(command, cwd=tree, capture_output=True, text=True)
-    logs = sorted((tree / out).rglob("run.log"))
-    if result.returncode not in (0, 1) or len(logs) != 1:
-        raise EvaluationError(f"{' '.join(command)} in {tree} stopped with code {result.returncode} and "
-                              f"{len(logs)} logs:\n{result.stdout + result.stderr}")
+    command, code, text, out = simulate(tree, bench, corner, glo)
+    logs = sorted(out.rglob("run.log"))
+    if code not in (0, 1) or len(logs) != 1:
+        raise EvaluationError(f"{command} stopped with code {code} and {len(logs)} logs:\n{text}")
     if bench == "supply":
-        return parse_printout(result.stdout + result.stderr, bench, corner)
+        return parse_printout(text, bench, corner)
     return {m.group(1): float(m.group(2))
             for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", logs[0].read_text(), re.MULTILINE)}
 
@@ -328,10 +329,18 @@ def largest_linear(errors, limit=LINEAR_DB):
     return last
 
 
+def high_gain_form(form):
+    """The form whose glo = 0 runs give this form's high gain: an ideal switch that is open is absent."""
+    return "none" if form == "ideal" else form
+
+
+def modes(form):
+    return {"none": (0,), "ideal": (1,), "switched": (0, 1)}[form]
+
+
 def evaluate(forms, corner_names, jobs, widths):
     trees = {form: write_tree(form, widths) for form in forms}
-    jobs_list = [(form, corner, glo, False) for form in forms for corner in corner_names
-                 for glo in ((0,) if form == "none" else (0, 1))]
+    jobs_list = [(form, corner, glo, False) for form in forms for corner in corner_names for glo in modes(form)]
     jobs_list += [(form, corner, 1, True) for form in forms if form != "none" for corner in DRAIN_CORNERS if corner in corner_names]
     jobs_list += [(form, corner, 0, True) for form in forms if form == "none" for corner in DRAIN_CORNERS if corner in corner_names]
     jobs_list += [("ideal", corner, glo, bench) for bench in EXTRA if "ideal" in forms for corner in corner_names
@@ -404,13 +413,16 @@ def report(results, forms, corners, label, sampled=None, command="python3 tools/
                      f"{f['off_ff_per_um']:.3f} | {both * 2 * f['off_ff_per_um'] * 1e-3:.2f} |")
     lines.append("")
     for form in forms:
-        lines += [f"## Form: {form}", "",
+        lines += [f"## Form: {form}", ""]
+        if form != high_gain_form(form):
+            lines += [f"Its step is taken against the form {high_gain_form(form)} at the same corner.", ""]
+        lines += [
                   "| Corner | glo | Zt 1 MHz | Zt 10 MHz | Zt 100 MHz | Step | BW GHz | Peaking dB | 1 mA error dB | "
                   "2 mA error dB | Within 1 dB to | Skew 50 uA to 1 mA ps | d1 at 1 mA mV |",
                   "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for corner in corners:
-            high = results[(form, corner, 0, False)]
-            for glo in ((0,) if form == "none" else (0, 1)):
+            high = results[(high_gain_form(form), corner, 0, False)]
+            for glo in modes(form):
                 f = results[(form, corner, glo, False)]
                 step = high["zt"] - f["zt"]
                 lines.append(
@@ -468,6 +480,8 @@ def main(argv=None):
     unknown = [f for f in forms if f not in FORMS]
     if unknown:
         raise SystemExit(f"low gain: unknown form {', '.join(unknown)}; known: {', '.join(FORMS)}")
+    if "ideal" in forms and "none" not in forms:
+        forms.insert(0, "none")
     if not (ROOT / "build" / "gds" / "seitia_core.gds").is_file():
         print("low gain: no build/gds/seitia_core.gds, run make layout first", file=sys.stderr)
         return 1
@@ -479,7 +493,8 @@ def main(argv=None):
         results = evaluate(forms, corner_names, args.jobs, widths)
         sampled = []
         if args.samples:
-            for form in [f for f in forms if f != "none"] + (["none"] if "none" in forms else []):
+            # an ideal switch carries no capacitance, so only the gates and the circuit as it is are sampled
+            for form in [f for f in ("switched", "none") if f in forms]:
                 sampled.append((form, "ss_hot", sampled_bandwidth(form, "ss_hot", args.samples, args.jobs)))
     except EvaluationError as error:
         print(f"low gain: {error}", file=sys.stderr)
