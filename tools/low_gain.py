@@ -34,7 +34,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tools"))
 
+import chain_search  # noqa: E402
 from seitia import corners, measure, opread  # noqa: E402
 from seitia.project_copy import copy_project  # noqa: E402
 from seitia.benchpost import PULSE_START, PULSE_WINDOW  # noqa: E402
@@ -62,7 +64,7 @@ def gate_width_um(ohm, nmos_ohm_um, pmos_ohm_um):
 def switch_deck(corner):
     """On-resistance of each switch device and the off capacitance of one terminal, at one corner."""
     w = f"{SWITCH_TEST_UM:g}u"
-    junction = f"as={SWITCH_TEST_UM * 0.1:g}p ad={SWITCH_TEST_UM * 0.1:g}p ps={SWITCH_TEST_UM * 1.2:g}u pd={SWITCH_TEST_UM * 1.2:g}u"
+    junction = chain_search.junctions(SWITCH_TEST_UM, 4)
     return "\n".join([
         f"* sg13_lv switches at {corner.name}",
         corners.kit_header(corner),
@@ -131,10 +133,12 @@ def ideal_lines():
 
 
 def gate(name, a, b, width_um):
-    """A transmission gate from a to b: NMOS gated by gon, PMOS by gof, even fingers of 5 um at most."""
+    """A transmission gate from a to b: NMOS gated by gon, PMOS by gof, even fingers of 5 um at most.
+
+    The drains, the inner diffusions that the fingers share, face a."""
     fingers = max(2, 2 * math.ceil(width_um / 10.0))
     w = f"{width_um:.2f}u"
-    junction = f"as={width_um * 0.34:.3f}p ad={width_um * 0.34:.3f}p ps={2 * width_um + 4:.2f}u pd={2 * width_um + 4:.2f}u"
+    junction = chain_search.junctions(width_um, fingers)
     return [
         f"XN{name} {a} gon {b} vss sg13_lv_nmos w={w} l=0.13u ng={fingers} {junction}",
         f"XP{name} {a} gof {b} vdd sg13_lv_pmos w={w} l=0.13u ng={fingers} {junction}",
