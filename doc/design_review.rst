@@ -13,7 +13,7 @@ where a run is named. Every other figure names the run that made it, so you can 
 to 20 describe the circuit of commit 5c7ce41 and cite older runs only for its history, except
 rows 1, 2 and 18, which give the circuit of commit fc307ef. Row 21 describes the changes from
 commit 0701d66 on, which widened the bias copy and raised stage 1's spiral. Rows 16 to 18 also
-give the evaluation of the low-gain split by `make low-gain` on commit 6d38e7b, whose circuits are
+give the evaluation of the low-gain split by `make low-gain` on commit d2969ec, whose circuits are
 those of commit fc307ef. The README and doc/datasheet.md give the run on commit fc307ef.
 
 Every `signoff run signoff/seitia.toml` or `signoff sim signoff/seitia.toml` named here from
@@ -234,7 +234,7 @@ and every other cell from its schematic.
        value at every corner. The offset loop's gain falls with the chain's, to -2.4 dB at 1 Hz at
        ss_hot, so its transconductance would have to switch with glo. The switches do not fit (row
        18), so the low-gain items stand in signoff/pending (doc/notes/low-gain-mode.md).
-     - `make low-gain` on commit 6d38e7b (doc/low-gain.md): the low-gain deck of the copy (ac response
+     - `make low-gain` on commit d2969ec (doc/low-gain.md): the low-gain deck of the copy (ac response
        at 1, 10 and 100 MHz, pulses of 10 uA to 2 mA) at every corner in both modes, core
        extracted, with ideal switches and with transmission gates, and the supply and loop
        testbenches with ideal switches. No row of signoff/seitia.toml runs it, because no mode is
@@ -253,7 +253,7 @@ and every other cell from its schematic.
        finding's 50 mV. The largest current within 1 dB is 0.89 to 1.93 mA, except at
        ss_cold_bcs, where the error passes 1 dB near 0.26 mA and comes back. The high-gain chain
        stays within 1 dB to 0.47 to 0.56 mA at five corners.
-     - `make low-gain` on commit 6d38e7b: the whole front end in a copy, not the linear chain model,
+     - `make low-gain` on commit d2969ec: the whole front end in a copy, not the linear chain model,
        which has no large-signal form. Pulses of 10 uA to 2 mA at every corner in both modes print
        d1's excursion and the largest current within 1 dB. The same deck on the schematic core at
        tt and ss_cold prints stage 2's least drain current.
@@ -274,10 +274,10 @@ and every other cell from its schematic.
        with today's topology. The margin that is left holds about 0.5 fF on d3 and 1.5 fF on the
        other nodes. This stands in signoff/pending as mode_budget
        (doc/notes/chain-gain-bandwidth.md). The transmission gates that the low-gain split needs at
-       ss_cold, measured by the switch deck of `make low-gain` (24.2 kOhm um and 0.54 fF per um on
+       ss_cold, measured by the switch deck of `make low-gain` (24.2 kOhm um and 0.62 fF per um on
        each terminal), are 387 um and 1933 um per device. Present and open, they take the high-gain
-       bandwidth at ss_hot to 0.415 to 0.429 GHz over 20 samples, so no low-gain mode is built.
-     - `make low-gain` on commit 6d38e7b: the ac testbench over 20 samples at ss_hot on the extracted
+       bandwidth at ss_hot to 0.505 to 0.522 GHz over 20 samples, so no low-gain mode is built.
+     - `make low-gain` on commit d2969ec: the ac testbench over 20 samples at ss_hot on the extracted
        core with the gates present and open, and without them (4.011 to 4.375 GHz). The ac
        testbench with sleeping copies on the outputs belongs to power-down, which is not built
        and has no run yet.

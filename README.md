@@ -352,8 +352,8 @@ signoff/pending lists what is open, each with its reason:
   the rows over mismatch (doc/notes/offset-loop-ota.md).
 - No low-gain mode and no pin glo are built. The plan's split (R1 from d1 to each input, R2 between
   d2m and d2r) meets most of its figures with ideal switches. But sg13_lv transmission gates that
-  hold its step at ss_cold take the high-gain bandwidth at ss_hot to 0.42 GHz (`make low-gain` on
-  commit 6d38e7b, doc/low-gain.md, doc/notes/low-gain-mode.md). Each low-gain item stands in
+  hold its step at ss_cold take the high-gain bandwidth at ss_hot to 0.51 GHz (`make low-gain` on
+  commit d2969ec, doc/low-gain.md, doc/notes/low-gain-mode.md). Each low-gain item stands in
   signoff/pending with its figures.
 
 doc/crossings.md records the three crossings outside the locked corners. doc/design_review.rst keeps

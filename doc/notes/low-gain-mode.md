@@ -43,13 +43,13 @@ back, and the report gives 140 uA there.
 **The switches cannot be carried.** The switch deck runs 10 um sg13_lv devices at every corner: an
 NMOS gated from vdd at a 0.5 V node, and a PMOS gated from vss at a 0.6 V node with its well at vdd.
 At ss_cold (vdd 1.08 V) it gives 34.6 kOhm um for the NMOS and 79.9 kOhm um for the PMOS, 24.2 kOhm
-um for a gate of both, and 0.54 fF per um on each terminal of a device that is off. At ss_cold the
-gate's Ron times the capacitance that its two devices put on one node is 26 ps, against 1.4 to
-3.0 ps at the tt and ff corners, and Ron spreads 18 times over the corners. Each gate is sized for a quarter of its resistor
+um for a gate of both, and 0.62 fF per um on each terminal of a device that is off. At ss_cold the
+gate's Ron times the capacitance that its two devices put on one node is 30 ps, against 1.6 to
+3.4 ps at the tt and ff corners, and Ron spreads 18 times over the corners. Each gate is sized for a quarter of its resistor
 at ss_cold, so that Ron does not move the 20 +- 2 dB step. That takes 387 um of each device for R1
-and 1933 um for R2, some 0.4 pF on d1 and on the input (through R1) and 2 pF on d2. With those gates
-present and open, the high-gain bandwidth at ss_hot is 0.415 to 0.429 GHz over 20 samples, against
-4.011 to 4.375 GHz without them. Low gain reaches 0.34 to 0.42 GHz.
+and 1933 um for R2, some 0.5 pF on d1 and on the input (through R1) and 2.4 pF on d2. With those gates
+present and open, the high-gain bandwidth at ss_hot is 0.505 to 0.522 GHz over 20 samples, against
+4.011 to 4.375 GHz without them. Low gain reaches 0.38 to 0.50 GHz.
 
 The chain has no such room. Over mismatch, the least sample at ss_hot has 0.011 GHz of bandwidth
 margin. That margin holds about 1.5 fF on the input, d2 or an output, 10 fF on d1, or 0.5 fF on d3
@@ -58,13 +58,13 @@ margin. That margin holds about 1.5 fF on the input, d2 or an output, 10 fF on d
 ## Attempts
 
 1. **The plan's split, switched by transmission gates** (`make low-gain`, switched form). With the
-   gates sized for the step at ss_cold, the bandwidth is 0.42 to 0.57 GHz in high gain and 0.34 to
-   0.42 GHz in low gain over the corners. Narrower gates put Ron, which spreads 18 times over the
+   gates sized for the step at ss_cold, the bandwidth is 0.52 to 0.68 GHz in high gain and 0.38 to
+   0.50 GHz in low gain over the corners. Narrower gates put Ron, which spreads 18 times over the
    corners, into the step.
 2. **A chain resized to carry the switches** (the previous issue's chain search with the modes'
    budget of 100 fF on d1 and d2 and 50 fF on d3). It reached at best 2.81 GHz at 49.6 dBOhm on the
-   search's estimate, against 4.4 GHz and 56.3 dBOhm. The gates that the split needs put about 4 times
-   that budget on d1 and 20 times on d2, and the budget leaves the input none.
+   search's estimate, against 4.4 GHz and 56.3 dBOhm. The gates that the split needs put about 5 times
+   that budget on d1 and 24 times on d2, and the budget leaves the input none.
 3. **A split with no switch on a signal node** (analysis, no run):
    - Current steering at stage 2. Half of each stage 2 device sends its current through a cascode
      pair either to its own drain or to the other chain's. This keeps the DC currents, and d2's
