@@ -46,9 +46,9 @@ a PMOS of 6 um by 0.13 um with its source at vdd and its drain to vss through 1 
 
 The corners of the sign-off are {corner_list}. tt is 1.2 V at 27 C. The ss corners run at 1.08 V
 with slow passives and the ff corners at 1.32 V with fast passives, each at -40 C and 105 C.
-ff_hot_1v08 (fast transistors at 1.08 V and 105 C, fast passives) and ss_cold_bcs (slow transistors
-at 1.08 V and -40 C, fast passives) are crossings where an earlier circuit missed a row, and they
-stay as corners.
+Three crossings run as corners of their own, each where a circuit missed a row: ff_hot_1v08 (fast
+transistors at 1.08 V and 105 C, fast passives), ss_cold_bcs (slow transistors at 1.08 V and -40 C,
+fast passives) and ss_hot_bcs (slow transistors at 1.08 V and 105 C, fast passives).
 
 ## Specification
 
@@ -130,7 +130,7 @@ the voltage across each tail.
 
 {headroom_table}
 
-At 1.08 V (ss_cold, ss_hot, ff_hot_1v08 and ss_cold_bcs) the loads and bleeds must keep enough drop
+At 1.08 V (ss_cold, ss_hot, ff_hot_1v08, ss_cold_bcs and ss_hot_bcs) the loads and bleeds must keep enough drop
 to hold their current, and the table shows how much is left. A bleed marked off carries no current,
 because the load alone carries the stage current there, and its servo rests near vdd. The next stage
 must accept the output common mode of every corner.
