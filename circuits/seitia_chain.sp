@@ -19,6 +19,6 @@ X3 d2 d3 f3 vdd vss seitia_stage w=46.79u ng=18 rlw=1.9u rll=2.497u rfw=2u rfl=1
 * Bleed the first two drains
 * Each bleed carries the part of the stage current that the load cannot at low supply, so the
 * load can be larger than the headroom alone allows. Its gate is held to vdd by the servo's cap.
-XB1 d1 vb1 vdd vdd sg13_lv_pmos w=137.5u l=0.13u ng=28 as=27.6p ad=26.12p ps=158.6u pd=148.1u $ up to about 15 uA/um at ss_cold with 0.35 V across it
-XB2 d2 vb2 vdd vdd sg13_lv_pmos w=53u l=0.13u ng=10 as=11.66p ad=10.07p ps=68u pd=56.8u $ same density as XB1
+XB1 d1 vb1 vdd vdd sg13_lv_pmos w=206.3u l=0.13u ng=42 as=40.67p ad=39.2p ps=232.7u pd=222.3u $ about 17 uA/um at 0.38 V across it, wide enough that the servo keeps vb1 near 0.4 V at ss_hot_bcs
+XB2 d2 vb2 vdd vdd sg13_lv_pmos w=79.4u l=0.13u ng=16 as=16.57p ad=15.09p ps=96u pd=85.48u $ same density as XB1
 .ends seitia_chain

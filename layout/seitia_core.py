@@ -10,8 +10,8 @@ import klayout.db as db
 # Every size is in um and copies circuits/seitia_chain.sp (stages X1 to X3, bleeds XB1 and XB2) and
 # seitia_bias.sp. Stage 3 has no bleed.
 STAGES = [
-    dict(w=193.32, ng=78, rlw=7.7, rll=10.051, rfw=2, rfl=5.27, rpw=2, rpl=0.729, bw=137.5, bng=28),
-    dict(w=120.29, ng=48, rlw=4.8, rll=4.129, rfw=2, rfl=34.328, rpw=2, rpl=5.153, bw=53, bng=10),
+    dict(w=193.32, ng=78, rlw=7.7, rll=10.051, rfw=2, rfl=5.27, rpw=2, rpl=0.729, bw=206.3, bng=42),
+    dict(w=120.29, ng=48, rlw=4.8, rll=4.129, rfw=2, rfl=34.328, rpw=2, rpl=5.153, bw=79.4, bng=16),
     dict(w=46.79, ng=18, rlw=1.9, rll=2.497, rfw=2, rfl=103.099, rpw=2, rpl=15.625),
 ]
 STAGE_L = 0.13
@@ -31,7 +31,8 @@ BIAS_MOS = {  # kind, w, l, fingers, drain, gate, source
     "XM5": ("pmos", 4.3, 1, 1, "vbn", "vpg", "vdd"),
     "XS1": ("pmos", 0.3, 10, 1, "sense", "vss", "vdd"),
 }
-BIAS_RB = (2, 10.85)  # rppd from ns to vss
+BIAS_RB = (2, 2.51)  # rppd from nr to vss
+BIAS_RH = (4, 2.99)  # rhigh from ns to nr
 BIAS_CAPS = {"XC1": (36, 36, "vbn", "vss"), "XC2": (20, 20, "vref", "vss"), "XCc": (40, 40, "vpgo", "vdd")}
 DUMMY_CAP = (10, 10)  # at inr
 
@@ -72,9 +73,10 @@ def check_sizes():
         elif bool(bleed) != ("bw" in size):
             wrong.append(f"XB{number}")
     bias = open(os.path.join(CIRCUITS, "seitia_bias.sp")).read()
-    resistor = re.search(r"^XRB ns vss vss rppd w=([\d.]+)u l=([\d.]+)u", bias, re.M)
-    if (float(resistor[1]), float(resistor[2])) != BIAS_RB:
-        wrong.append("XRB")
+    for name, pattern, size in (("XRB", "nr vss vss rppd", BIAS_RB), ("XRH", "ns nr vss rhigh", BIAS_RH)):
+        resistor = re.search(rf"^{name} {pattern} w=([\d.]+)u l=([\d.]+)u", bias, re.M)
+        if not resistor or (float(resistor[1]), float(resistor[2])) != size:
+            wrong.append(name)
     if wrong:
         raise SystemExit(f"seitia_core: the size table differs from {CIRCUITS}/ in {', '.join(wrong)}")
 
@@ -269,10 +271,10 @@ def segments(length, odd):
 
 def resistor(cell, kind, x, w, l, top):
     """A straight resistor hanging from top: its upper and lower terminals as (bottom, top)."""
-    head, height = (0.43, 0.30) if kind == "rppd" else (0.33, 0.26)
+    head, height = {"rppd": (0.43, 0.30), "rhigh": (0.41, 0.26), "rsil": (0.33, 0.26)}[kind]
     l = snap(l)
     y = top - head - l
-    extra = {"b": 0} if kind == "rppd" else {}
+    extra = {"b": 0} if kind != "rsil" else {}
     pcell(cell, kind, x, y, w=f"{w}u", l=f"{l}u", **extra)
     return (top - height, top), (y - head, y - head + height)
 
@@ -470,14 +472,18 @@ def bias():
         ends[side] = x
     upper_end = ends["upper"]
 
-    # hang the reference resistor from the vss strip
+    # hang the reference resistor from the vss strip, rppd beside rhigh, joined at their lower ends
     x = ends["lower"]
     top_end, low_end = resistor(cell, "rppd", x, *BIAS_RB, top=ROW_TOP + 0.25)
     rect(cell, "Metal1", x + 0.02, top_end[0], x + BIAS_RB[0] - 0.02, PTAP[0] + 0.3)
-    vias(cell, x + BIAS_RB[0] / 2, sum(low_end) / 2, 1, 3)
-    drops[("lower", "ns")].append((x + BIAS_RB[0] / 2, sum(low_end) / 2))
-    reach["lower"] = min(reach["lower"], low_end[0])
-    rows_end = max(x + BIAS_RB[0] + 1.0, upper_end)
+    x_high = x + BIAS_RB[0] + 1.0
+    high_end, joint = resistor(cell, "rhigh", x_high, *BIAS_RH, top=ROW_TOP + 0.25)
+    rect(cell, "Metal1", x + 0.02, joint[0], x + BIAS_RB[0] - 0.02, low_end[1])
+    rect(cell, "Metal1", x + 0.02, joint[0], x_high + BIAS_RH[0] - 0.02, joint[1])
+    vias(cell, x_high + BIAS_RH[0] / 2, sum(high_end) / 2, 1, 3)
+    drops[("lower", "ns")].append((x_high + BIAS_RH[0] / 2, sum(high_end) / 2))
+    reach["lower"] = min(reach["lower"], joint[0])
+    rows_end = max(x_high + BIAS_RH[0] + 1.0, upper_end)
 
     # place the caps over the rows and beside them, each landing on a track or a rail
     track = {(side, net): snap(reach[side] + (i * 0.8 + 0.9) * (1 if side == "upper" else -1))

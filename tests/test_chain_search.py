@@ -4,6 +4,7 @@ import importlib.util
 import json
 import math
 import pathlib
+import re
 import shutil
 
 import numpy as np
@@ -28,6 +29,21 @@ def test_committed_sizing_matches_the_chain(tmp_path):
     for name in ("X1 ", "X2 ", "X3 ", "XB1 ", "XB2 "):
         line = next(l for l in committed.splitlines() if l.startswith(name))
         assert line.split(" $")[0] in written
+
+
+def test_committed_sizing_matches_the_reference(tmp_path):
+    # The reference that the sizing's density asks for, split into its rppd and rhigh pieces, must
+    # give back the committed pieces within 1 % of their lengths
+    sizing = chain_search.read_sizing(SIZING)
+    chain_search.write_circuits(tmp_path, sizing)
+    written = (tmp_path / "seitia_bias.sp").read_text()
+    committed = (ROOT / "circuits" / "seitia_bias.sp").read_text()
+    for name in ("XRB", "XRH"):
+        pattern = rf"^{name} (\S+ \S+ \S+ \S+) w=(\S+)u l=(\S+)u"
+        ours, theirs = re.search(pattern, written, re.M), re.search(pattern, committed, re.M)
+        print(f"{name}: written {ours[0]}, committed {theirs[0]}")
+        assert ours[1] == theirs[1] and ours[2] == theirs[2]
+        assert float(ours[3]) == pytest.approx(float(theirs[3]), rel=0.01)
 
 
 def test_vector_keeps_the_search_order(tmp_path):
@@ -78,6 +94,9 @@ def test_sizing_rules_on_hand_numbers():
     assert chain_search.reference_ohm(2 * 19.4) == pytest.approx(chain_search.REFERENCE_OHM * 2 ** -0.63)
     # A 1 kOhm rppd, 2 um wide, is about 7.4 squares beside its two 17.5 ohm heads
     assert chain_search.rppd_length(1000.0, 2.0) == pytest.approx((1000 - 35) / 260 * 2.006)
+    # A 1.078 kOhm rhigh, 4 um wide, is 0.76 squares of 1360 ohm beside its two 20 ohm heads, and
+    # the kit narrows it by 0.08 um (2.99 um long in its model)
+    assert chain_search.rhigh_length(1077.8, 4.0) == pytest.approx(2.991, abs=0.002)
 
 
 def test_layout_estimates_land_on_both_chains(tmp_path):

@@ -38,7 +38,7 @@ def fake_kit(root, monkeypatch):
     return models
 
 
-def test_real_configuration_has_the_locked_corners_and_two_crossings():
+def test_real_configuration_has_the_locked_corners_and_three_crossings():
     found = corners.read_corners()
     expected = {
         "tt": ("tt", 1.2, 27, "typ"),
@@ -48,6 +48,7 @@ def test_real_configuration_has_the_locked_corners_and_two_crossings():
         "ff_hot": ("ff", 1.32, 105, "bcs"),
         "ff_hot_1v08": ("ff", 1.08, 105, "bcs"),
         "ss_cold_bcs": ("ss", 1.08, -40, "bcs"),
+        "ss_hot_bcs": ("ss", 1.08, 105, "bcs"),
     }
     assert list(found) == list(expected)
     for name, (process, vdd, temp, passives) in expected.items():

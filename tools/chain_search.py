@@ -63,10 +63,12 @@ FINGER_UM = 2.5
 BLEED_HEADROOM_V = 0.38
 SMALL_SPIRAL_NH = 0.3
 # The bias copy at 16 times its mirror's density needs 1.70 times the first bias's resistor, so the
-# law fitted on that bias keeps its exponent and takes today's XRB at 23.3 uA/um
+# law fitted on that bias keeps its exponent and takes today's reference at 23.3 uA/um
 REFERENCE_OHM = 1619.0
 REFERENCE_DENSITY_UA = 19.4
 DENSITY_EXPONENT = 0.63
+# Share of the reference, at tt, in rhigh (XRH) rather than rppd (XRB)
+RHIGH_SHARE = 0.75
 
 # Search
 POPULATION = 12
@@ -128,6 +130,10 @@ def bounds():
 
 def rppd_length(ohm, width):
     return (ohm - 2 * 35 / width) / 260 * (width + 0.006)
+
+
+def rhigh_length(ohm, width):
+    return (ohm - 2 * 80 / width) / 1360 * (width - 0.08)
 
 
 def rsil_length(ohm, width):
@@ -217,9 +223,13 @@ def write_circuits(folder, sizing):
             raise SizingError(f"seitia_chain.sp has no single bleed XB{k + 1}")
     (folder / "seitia_chain.sp").write_text(chain)
     bias = (folder / "seitia_bias.sp").read_text()
-    bias, count = re.subn(r"^XRB ns vss vss rppd w=2u l=\S+", f"XRB ns vss vss rppd w=2u l={rppd_length(reference_ohm(density), 2.0):.3f}u", bias, flags=re.M)
-    if count != 1:
-        raise SizingError("seitia_bias.sp has no single XRB")
+    reference = reference_ohm(density)
+    for name, pattern, width, length in (
+            ("XRB", "nr vss vss rppd", 2.0, rppd_length((1 - RHIGH_SHARE) * reference, 2.0)),
+            ("XRH", "ns nr vss rhigh", 4.0, rhigh_length(RHIGH_SHARE * reference, 4.0))):
+        bias, count = re.subn(rf"^{name} {pattern} w=\S+ l=\S+", f"{name} {pattern} w={width:g}u l={length:.3f}u", bias, flags=re.M)
+        if count != 1:
+            raise SizingError(f"seitia_bias.sp has no single {name}")
     (folder / "seitia_bias.sp").write_text(bias)
 
 
