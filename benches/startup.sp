@@ -39,9 +39,11 @@ save v(xramp.xopen.d1m) v(xramp.xopen.d1r) v(xramp.xopen.d2m) v(xramp.xopen.d2r)
 save v(xramp.vb1) v(xramp.vb2)
 
 * Start from all nodes at 0 V
-* uic skips the operating point, which could otherwise hand Xramp a conducting state.
+* uic skips the operating point, which could otherwise hand Xramp a conducting state. The run
+* lasts 100 us because the stage 2 servo at tt, whose bleed barely conducts, takes about 80 us to
+* bring its gate down from vdd.
 echo "startup: transient from 0 V, 10 us supply ramp, kick at 15 us"
-tran 10n 60u 0 20n uic
+tran 10n 100u 0 20n uic
 
 * Show the zero start
 let start_ua = abs(i(vramp)[0]) * 1e6
@@ -50,11 +52,11 @@ echo "iref_ramp_start_ua = $&start_ua"
 echo "vbn_ramp_start_v = $&start_vbn"
 
 * Take the settled currents
-meas tran ramp_late avg i(vramp) from=55u to=60u
-meas tran ramp_early avg i(vramp) from=45u to=50u
-meas tran kick_late avg i(vkick) from=55u to=60u
-meas tran kick_early avg i(vkick) from=45u to=50u
-meas tran vbn_late avg v(xramp.xopen.vbn) from=55u to=60u
+meas tran ramp_late avg i(vramp) from=95u to=100u
+meas tran ramp_early avg i(vramp) from=85u to=90u
+meas tran kick_late avg i(vkick) from=95u to=100u
+meas tran kick_early avg i(vkick) from=85u to=90u
+meas tran vbn_late avg v(xramp.xopen.vbn) from=95u to=100u
 let iref_ramp = abs(ramp_late) * 1e6
 let iref_kick = abs(kick_late) * 1e6
 let drift_ramp = abs(ramp_late - ramp_early) / max(abs(ramp_late), 1e-9) * 100
@@ -68,15 +70,15 @@ echo "drift_kick_pct = $&drift_kick"
 * Check the servos after the ramp
 * Each servo holds the mean of its two drains at vref, or leaves its bleed off where the load
 * alone carries the stage's current. Either way the drains must have stopped moving.
-meas tran d1_late avg v(xramp.xopen.d1m) from=55u to=60u
-meas tran d1r_late avg v(xramp.xopen.d1r) from=55u to=60u
-meas tran d2_late avg v(xramp.xopen.d2m) from=55u to=60u
-meas tran d2r_late avg v(xramp.xopen.d2r) from=55u to=60u
-meas tran d1_early avg v(xramp.xopen.d1m) from=45u to=50u
-meas tran d2_early avg v(xramp.xopen.d2m) from=45u to=50u
-meas tran vref_late avg v(xramp.xopen.vref) from=55u to=60u
-meas tran vb1_late avg v(xramp.vb1) from=55u to=60u
-meas tran vb2_late avg v(xramp.vb2) from=55u to=60u
+meas tran d1_late avg v(xramp.xopen.d1m) from=95u to=100u
+meas tran d1r_late avg v(xramp.xopen.d1r) from=95u to=100u
+meas tran d2_late avg v(xramp.xopen.d2m) from=95u to=100u
+meas tran d2r_late avg v(xramp.xopen.d2r) from=95u to=100u
+meas tran d1_early avg v(xramp.xopen.d1m) from=85u to=90u
+meas tran d2_early avg v(xramp.xopen.d2m) from=85u to=90u
+meas tran vref_late avg v(xramp.xopen.vref) from=95u to=100u
+meas tran vb1_late avg v(xramp.vb1) from=95u to=100u
+meas tran vb2_late avg v(xramp.vb2) from=95u to=100u
 let servo1_error_mv = ((d1_late + d1r_late) / 2 - vref_late) * 1e3
 let servo2_error_mv = ((d2_late + d2r_late) / 2 - vref_late) * 1e3
 let servo_drift_mv = max(abs(d1_late - d1_early), abs(d2_late - d2_early)) * 1e3
