@@ -8,9 +8,12 @@ Cpd inp 0 150f
 
 * front end and its loads
 Xdut inp outp outn vdd 0 seitia
-Xloadp outp vdd 0 seitia_next_stage
-Xloadn outn vdd 0 seitia_next_stage
+Xloadp outp vload 0 seitia_next_stage
+Xloadn outn vload 0 seitia_next_stage
+
+* The loads draw from their own supply, so the supply current is the IP's alone.
 Vdd vdd 0 {vdd}
+Vload vload 0 {vdd}
 
 .control
 set num_threads=1
@@ -36,6 +39,8 @@ echo "bleed1_vsg_v = $&bleed1_vsg_v"
 echo "bleed2_vsg_v = $&bleed2_vsg_v"
 echo "vb1_v = $&vb1_v"
 echo "vb2_v = $&vb2_v"
+let supply_ma = -i(vdd) * 1000
+echo "supply_ma = $&supply_ma"
 
 ac dec 50 1meg 30g
 let zt_db = db(v(outp) - v(outn))

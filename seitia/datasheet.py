@@ -22,7 +22,7 @@ MODEL_SOURCE = Path("model/seitia_model.va")
 TOP_LEVEL = Path("circuits/seitia.sp")
 PENDING = Path("signoff/pending")
 EXTRACTED = "* seitia_core, extracted by"
-HEADROOM = ("load1_v", "load2_v", "load3_v", "bleed1_vsg_v", "bleed2_vsg_v", "vb1_v", "vb2_v", "out_cm_v")
+HEADROOM = ("load1_v", "load2_v", "load3_v", "bleed1_vsg_v", "bleed2_vsg_v", "vb1_v", "vb2_v", "out_cm_v", "supply_ma")
 BLEED_OFF_V = 0.1
 
 
@@ -248,7 +248,7 @@ def headroom_table(spec, order, every):
             cells.append(text)
         body.append(cells)
     header = ["Corner", "Supply (V)", "Load 1 (V)", "Load 2 (V)", "Load 3 (V)", "Bleed 1 V_SG (V)",
-              "Bleed 2 V_SG (V)", "vb1 (V)", "vb2 (V)", "Output common mode (V)"]
+              "Bleed 2 V_SG (V)", "vb1 (V)", "vb2 (V)", "Output common mode (V)", "Supply current (mA)"]
     return table(header, body)
 
 
