@@ -78,8 +78,10 @@ def report(crossing_list, chosen, runs, all_rows, commit, netlist_words="on the 
         f"on commit {commit}, {netlist_words}. Edit the generator, not this page.",
         "",
         "The locked corners pair slow transistors with slow passives at 1.08 V and fast transistors with fast "
-        "passives at 1.32 V. The three crossings below take the combinations that they leave out, and each "
-        "testbench below is run once at each of them.",
+        "passives at 1.32 V. This page runs three of the combinations that they leave out, and each testbench "
+        "below is run once at each of them. A fourth, slow transistors with fast passives at 1.08 V and 105 C "
+        "(ss_hot_bcs), is not run here. It is a corner of signoff/seitia.toml, like ff_hot_1v08 and "
+        "ss_cold_bcs, so every row runs there in each sign-off.",
         "",
         "| Crossing | Transistors | Supply (V) | Temperature (C) | Passives (res, cap, hbt) |",
         "|---|---|---|---|---|",
@@ -93,7 +95,7 @@ def report(crossing_list, chosen, runs, all_rows, commit, netlist_words="on the 
               "figure with a row is judged against that row's limit, and a figure without one (headroom, "
               "intermediate values) is listed as printed. A row with samples gives its worst sample. A row that the "
               "configuration judges at named corners only (power and the typical rows at tt, the noise over "
-              "mismatch at ff_hot_1v08) is judged here against the same limit, although the specification does "
+              "mismatch at ss_hot_bcs) is judged here against the same limit, although the specification does "
               "not set it at these corners."]
 
     # Misses first, then every figure
