@@ -12,11 +12,12 @@
 XM1 vref vref vss vss sg13_lv_nmos w=20u l=0.13u ng=8 as=5.2p ad=3.8p ps=23.5u pd=23.04u $ 2.5 um fingers like the stages, about 470 uA, 2.4 mV sigma of threshold
 XM2 n2 vref ns vss sg13_lv_nmos w=80u l=0.13u ng=32 as=15.95p ad=15.2p ps=97.76u pd=92.16u $ four times XM1 in the same fingers, at a quarter of its current
 * Let the stage gm rise with heat and fast passives
-* Three quarters of the 1.44 kOhm reference is rhigh, whose -2300 ppm/K and wide process spread
-* lower it by a quarter at 105 C with fast passives, where the rppd feedback and loads are lowest,
-* while at ss_hot its heat and slow passives cancel. The stage current at ff_hot rises with it.
-XRB nr vss vss rppd w=2u l=2.51u $ 0.36 kOhm at tt
-XRH ns nr vss rhigh w=4u l=2.99u $ 1.08 kOhm at tt, the 1.44 kOhm total keeps the density at tt
+* Half of the 1.44 kOhm reference is rhigh, whose -2300 ppm/K and wide process spread lower it by
+* 15 % at 105 C with fast passives, where the rppd feedback and loads are lowest, while at ss_hot
+* its heat and slow passives nearly cancel. A larger share starves stage 3 of headroom at 1.32 V
+* and -40 C with slow passives, where it raises the reference as much.
+XRB nr vss vss rppd w=2u l=5.28u $ 0.72 kOhm at tt
+XRH ns nr vss rhigh w=4u l=1.96u $ 0.72 kOhm at tt, the 1.44 kOhm total keeps the density at tt
 XM3 vref vpg vdd vdd sg13_lv_pmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u $ four times XM4, for the 4 to 1 current ratio
 XM4 n2 vpg vdd vdd sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ a quarter of XM3, about 117 uA
 

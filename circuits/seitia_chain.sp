@@ -14,7 +14,9 @@ X1 in d1 f1 vdd vss seitia_stage w=193.32u ng=78 rlw=7.7u rll=10.051u rfw=2u rfl
 X2 d1 d2 f2 vdd vss seitia_stage w=120.29u ng=48 rlw=4.8u rll=4.129u rfw=2u rfl=34.328u rpw=2u rpl=5.153u
 
 * stage 3, drives the buffer and the offset loop
-X3 d2 d3 f3 vdd vss seitia_stage w=46.79u ng=18 rlw=1.9u rll=2.497u rfw=2u rfl=103.099u rpw=2u rpl=15.625u
+* Its rsil is 1 um wide, because the string's body capacitance lands on d3 through the rsil's few
+* hundred ohms, and at 2 um it cost about 0.2 GHz at ss_hot.
+X3 d2 d3 f3 vdd vss seitia_stage w=46.79u ng=18 rlw=1.9u rll=2.497u rfw=1u rfl=51.157u rpw=2u rpl=15.625u
 
 * Bleed the first two drains
 * Each bleed carries the part of the stage current that the load cannot at low supply, so the

@@ -12,7 +12,7 @@ import klayout.db as db
 STAGES = [
     dict(w=193.32, ng=78, rlw=7.7, rll=10.051, rfw=2, rfl=5.27, rpw=2, rpl=0.729, bw=206.3, bng=42),
     dict(w=120.29, ng=48, rlw=4.8, rll=4.129, rfw=2, rfl=34.328, rpw=2, rpl=5.153, bw=79.4, bng=16),
-    dict(w=46.79, ng=18, rlw=1.9, rll=2.497, rfw=2, rfl=103.099, rpw=2, rpl=15.625),
+    dict(w=46.79, ng=18, rlw=1.9, rll=2.497, rfw=1, rfl=51.157, rpw=2, rpl=15.625),
 ]
 STAGE_L = 0.13
 BIAS_MOS = {  # kind, w, l, fingers, drain, gate, source
@@ -31,8 +31,8 @@ BIAS_MOS = {  # kind, w, l, fingers, drain, gate, source
     "XM5": ("pmos", 4.3, 1, 1, "vbn", "vpg", "vdd"),
     "XS1": ("pmos", 0.3, 10, 1, "sense", "vss", "vdd"),
 }
-BIAS_RB = (2, 2.51)  # rppd from nr to vss
-BIAS_RH = (4, 2.99)  # rhigh from ns to nr
+BIAS_RB = (2, 5.28)  # rppd from nr to vss
+BIAS_RH = (4, 1.96)  # rhigh from ns to nr
 BIAS_CAPS = {"XC1": (36, 36, "vbn", "vss"), "XC2": (20, 20, "vref", "vss"), "XCc": (40, 40, "vpgo", "vdd")}
 DUMMY_CAP = (10, 10)  # at inr
 
@@ -472,17 +472,16 @@ def bias():
         ends[side] = x
     upper_end = ends["upper"]
 
-    # hang the reference resistor from the vss strip, rppd beside rhigh, joined at their lower ends
+    # hang the reference resistor from the vss strip, rppd beside rhigh, their lower ends level and joined
     x = ends["lower"]
     top_end, low_end = resistor(cell, "rppd", x, *BIAS_RB, top=ROW_TOP + 0.25)
     rect(cell, "Metal1", x + 0.02, top_end[0], x + BIAS_RB[0] - 0.02, PTAP[0] + 0.3)
     x_high = x + BIAS_RB[0] + 1.0
-    high_end, joint = resistor(cell, "rhigh", x_high, *BIAS_RH, top=ROW_TOP + 0.25)
-    rect(cell, "Metal1", x + 0.02, joint[0], x + BIAS_RB[0] - 0.02, low_end[1])
-    rect(cell, "Metal1", x + 0.02, joint[0], x_high + BIAS_RH[0] - 0.02, joint[1])
+    high_end, joint = resistor(cell, "rhigh", x_high, *BIAS_RH, top=low_end[0] + 0.82 + snap(BIAS_RH[1]))
+    rect(cell, "Metal1", x + 0.02, joint[0], x_high + BIAS_RH[0] - 0.02, min(joint[1], low_end[1]))
     vias(cell, x_high + BIAS_RH[0] / 2, sum(high_end) / 2, 1, 3)
     drops[("lower", "ns")].append((x_high + BIAS_RH[0] / 2, sum(high_end) / 2))
-    reach["lower"] = min(reach["lower"], joint[0])
+    reach["lower"] = min(reach["lower"], low_end[0], joint[0])
     rows_end = max(x_high + BIAS_RH[0] + 1.0, upper_end)
 
     # place the caps over the rows and beside them, each landing on a track or a rail

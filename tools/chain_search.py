@@ -59,6 +59,8 @@ MISSING_SPIRAL_DB = 20.0
 
 # Sizing rules
 RSIL_SHARE = 0.15
+# Stage 3's rsil is narrow, because its body capacitance lands on d3
+RSIL_WIDTHS = (2.0, 2.0, 1.0)
 FINGER_UM = 2.5
 BLEED_HEADROOM_V = 0.38
 SMALL_SPIRAL_NH = 0.3
@@ -68,7 +70,7 @@ REFERENCE_OHM = 1619.0
 REFERENCE_DENSITY_UA = 19.4
 DENSITY_EXPONENT = 0.63
 # Share of the reference, at tt, in rhigh (XRH) rather than rppd (XRB)
-RHIGH_SHARE = 0.75
+RHIGH_SHARE = 0.5
 
 # Search
 POPULATION = 12
@@ -156,8 +158,8 @@ def stage_line(k, stage):
     load_width = max(1.0, round(width / 25, 1))
     ports = ("in d1 f1", "d1 d2 f2", "d2 d3 f3")[k]
     return (f"X{k + 1} {ports} vdd vss seitia_stage w={width:.2f}u ng={even_fingers(width, FINGER_UM)} "
-            f"rlw={load_width:g}u rll={rppd_length(load, load_width):.3f}u rfw=2u "
-            f"rfl={rsil_length(feedback * RSIL_SHARE, 2.0):.3f}u rpw=2u rpl={rppd_length(feedback * (1 - RSIL_SHARE), 2.0):.3f}u")
+            f"rlw={load_width:g}u rll={rppd_length(load, load_width):.3f}u rfw={RSIL_WIDTHS[k]:g}u "
+            f"rfl={rsil_length(feedback * RSIL_SHARE, RSIL_WIDTHS[k]):.3f}u rpw=2u rpl={rppd_length(feedback * (1 - RSIL_SHARE), 2.0):.3f}u")
 
 
 def bleed_width(stage, density, bleed_density):
