@@ -10,8 +10,9 @@
 X1 in d1 f1 vdd vss seitia_stage w=193.32u ng=78 rlw=7.7u rll=10.051u rfw=2u rfl=5.270u rpw=2u rpl=0.729u
 
 * stage 2, gain
-* Its 827 ohm feedback is light, so stage 2 drives stage 3 mostly as a transconductor.
-X2 d1 d2 f2 vdd vss seitia_stage w=120.29u ng=48 rlw=4.8u rll=4.129u rfw=2u rfl=34.328u rpw=2u rpl=5.153u
+* Its 992 ohm feedback is light, so stage 2 drives stage 3 mostly as a transconductor. Its 262 ohm
+* load keeps d2 from rising past stage 3's headroom at 1.32 V, where its bleed is off.
+X2 d1 d2 f2 vdd vss seitia_stage w=120.29u ng=48 rlw=4.8u rll=4.569u rfw=2u rfl=41.452u rpw=2u rpl=6.238u
 
 * stage 3, drives the buffer and the offset loop
 * Its rsil is 1 um wide, because the string's body capacitance lands on d3 through the rsil's few
@@ -22,5 +23,5 @@ X3 d2 d3 f3 vdd vss seitia_stage w=46.79u ng=18 rlw=1.9u rll=2.497u rfw=1u rfl=5
 * Each bleed carries the part of the stage current that the load cannot at low supply, so the
 * load can be larger than the headroom alone allows. Its gate is held to vdd by the servo's cap.
 XB1 d1 vb1 vdd vdd sg13_lv_pmos w=206.3u l=0.13u ng=42 as=40.67p ad=39.2p ps=232.7u pd=222.3u $ about 17 uA/um at 0.38 V across it, wide enough that the servo keeps vb1 near 0.4 V at ss_hot_bcs
-XB2 d2 vb2 vdd vdd sg13_lv_pmos w=79.4u l=0.13u ng=16 as=16.57p ad=15.09p ps=96u pd=85.48u $ same density as XB1
+XB2 d2 vb2 vdd vdd sg13_lv_pmos w=87.2u l=0.13u ng=18 as=18.02p ad=16.57p ps=104.3u pd=94.04u $ same density as XB1
 .ends seitia_chain

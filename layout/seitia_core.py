@@ -11,7 +11,7 @@ import klayout.db as db
 # seitia_bias.sp. Stage 3 has no bleed.
 STAGES = [
     dict(w=193.32, ng=78, rlw=7.7, rll=10.051, rfw=2, rfl=5.27, rpw=2, rpl=0.729, bw=206.3, bng=42),
-    dict(w=120.29, ng=48, rlw=4.8, rll=4.129, rfw=2, rfl=34.328, rpw=2, rpl=5.153, bw=79.4, bng=16),
+    dict(w=120.29, ng=48, rlw=4.8, rll=4.569, rfw=2, rfl=41.452, rpw=2, rpl=6.238, bw=87.2, bng=18),
     dict(w=46.79, ng=18, rlw=1.9, rll=2.497, rfw=1, rfl=51.157, rpw=2, rpl=15.625),
 ]
 STAGE_L = 0.13
