@@ -16,14 +16,14 @@ Xcore inp inr d1m f1m d2m f2m d3m f3m d1r f1r d2r f2r d3r f3r vb1 vb2 vbn vref v
 
 * spirals, main then replica
 * L1 is the derived value from the chain model (make inductors): the exact cancellation value at tt
-* with this level's wire loads and the drawn core's wiring, 5.21 nH, lowered by the factor 0.87 at
+* with this level's wire loads and the drawn core's wiring, 5.34 nH, lowered by the factor 0.83 at
 * which the whole front end's step overshoots by at most 8 % at every corner. Stages 2 and 3 feed
 * back through more than 194 ohm, where no spiral can cancel a pole, so theirs are the smallest
 * that the model takes.
-XL1m f1m inp vss seitia_spiral l=4.53n
+XL1m f1m inp vss seitia_spiral l=4.44n
 XL2m f2m d1m vss seitia_spiral l=0.30n
 XL3m f3m d2m vss seitia_spiral l=0.30n
-XL1r f1r inr vss seitia_spiral l=4.53n
+XL1r f1r inr vss seitia_spiral l=4.44n
 XL2r f2r d1r vss seitia_spiral l=0.30n
 XL3r f3r d2r vss seitia_spiral l=0.30n
 
