@@ -6,20 +6,19 @@ XMt1 t1 vbn vss vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=
 XMt2 t2 vbn vss vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matches XMt1
 
 * Average each drain pair
-* Each average is taken seven tenths of the way down to vss, and so is vref, so the OTA's tail
-* stays low enough for its output to reach the 0.35 V that the bleed gates need at ss_cold and
-* ss_hot_bcs.
+* Each average is taken four fifths of the way down to vss, and so is vref, so the OTA's tail
+* stays low enough for its output to reach the 0.35 V that the bleed gates need at ss_cold.
 XRa1 d1m s1 vss rhigh w=0.5u l=67.5u $ 200 kOhm, light on a few hundred ohms
 XRb1 d1r s1 vss rhigh w=0.5u l=67.5u $ matches XRa1
-XRc1 s1 vss vss rhigh w=0.5u l=78.75u $ 233 kOhm, with the pair above it 0.7 of the drains
-XCs1 s1 vss cap_cmim w=26u l=26u $ 1 pF, 2.3 MHz with the divider
+XRc1 s1 vss vss rhigh w=0.5u l=135u $ 400 kOhm, with the pair above it 0.8 of the drains
+XCs1 s1 vss cap_cmim w=26u l=26u $ 1 pF, 2 MHz with the divider
 XRa2 d2m s2 vss rhigh w=0.5u l=67.5u $ matches XRa1
 XRb2 d2r s2 vss rhigh w=0.5u l=67.5u $ matches XRa1
-XRc2 s2 vss vss rhigh w=0.5u l=78.75u $ matches XRc1
+XRc2 s2 vss vss rhigh w=0.5u l=135u $ matches XRc1
 XCs2 s2 vss cap_cmim w=26u l=26u $ matches XCs1
 XRv1 vref sr vss rhigh w=0.5u l=67.5u $ matches XRa1
 XRv2 vref sr vss rhigh w=0.5u l=67.5u $ matches XRa1
-XRv3 sr vss vss rhigh w=0.5u l=78.75u $ matches XRc1, draws 1.8 uA from vref
+XRv3 sr vss vss rhigh w=0.5u l=135u $ matches XRc1, draws 1.2 uA from vref
 XCv sr vss cap_cmim w=26u l=26u $ matches XCs1
 
 * Compare each average with the divided vref
