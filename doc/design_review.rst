@@ -5,7 +5,7 @@ The plan was reviewed before design by reviewers who had no part in it (rows 1 t
 were raised later from the plan and the specification (rows C1 and C2). A second review after the
 first whole circuit gave findings 10 to 15, and a third, once the specification was met on commit
 5c7ce41, gave findings 16 to 20 on the modes beyond the specification and finding 21 on the spread
-over mismatch. The reviews themselves are kept in the plan's design review.
+over mismatch. Row 22 is a crossing that no corner covered. The reviews themselves are kept in the plan's design review.
 
 Each row keeps the finding's failing case, its severity, what the design does about it and the test
 or run that covers it. The failing cases of rows 1 to 20 carry the reviewers' hand figures, except
@@ -14,7 +14,7 @@ to 20 describe the circuit of commit 5c7ce41 and cite older runs only for its hi
 rows 1, 2 and 18, which give the circuit of commit fc307ef. Row 21 describes the changes from
 commit 0701d66 on, which widened the bias copy and raised stage 1's spiral. Rows 16 to 18 also
 give the evaluation of the low-gain split by `make low-gain` on commit d2969ec, whose circuits are
-those of commit fc307ef. The README and doc/datasheet.md give the run on commit fc307ef.
+those of commit fc307ef. The README and doc/datasheet.md give the run on commit 4a6bb43.
 
 Every `signoff run signoff/seitia.toml` or `signoff sim signoff/seitia.toml` named here from
 commit fd37bcd on simulates the core (both chains and the bias) extracted from its drawn layout,
@@ -340,11 +340,17 @@ and every other cell from its schematic.
        (ff_hot_1v08, sample 4), with 2 of 140 samples below 55 dBOhm. The input noise is 1.782 uA
        at most over the 20 samples at ff_hot_1v08. A copy eight times the first sizing's area took
        the power over 20 mW, and the chain search found no sizing with more transimpedance at the
-       same bandwidth (doc/notes/chain-gain-bandwidth.md), so the transimpedance row stands in
-       signoff/pending as seitia:spec:transimpedance_mismatch.
+       same bandwidth (doc/notes/chain-gain-bandwidth.md). The row was met by row 22's bias
+       reference.
      - Rows transimpedance_mismatch, bandwidth_mismatch, peaking_mismatch and
        input_noise_mismatch of signoff/seitia.toml. doc/mismatch-split.md (`make
        mismatch-split`). doc/notes/mismatch-spread.md.
+   * - 22
+     - ss_hot_bcs (ss, 1.08 V, 105 C, fast passives): 53.96 dBOhm.
+     - high
+     - Bias reference three quarters rhigh, bleeds 1.5 times wider: 55.53 dBOhm (signoff run,
+       commit 4a6bb43).
+     - Corner ss_hot_bcs. doc/notes/transimpedance-fast-passives-hot.md.
 
 The design also departs from the plan where no independent review has looked: the spiral's
 orientation, the feedback resistor's mix, the PMOS next-stage load, the open top level for the loop

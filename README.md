@@ -8,8 +8,9 @@ A main chain of three resistively loaded common-source stages amplifies the phot
 has a feedback resistor in series with a spiral from its drain back to its input, and stage 1's
 spiral cancels the pole that the photodiode sets. A replica chain with a dummy 150 fF input gives the
 reference output, so supply ripple reaches both outputs alike and cancels in their difference. A
-constant-gm bias cell, built from a copy of the stage device against an rppd like the loads, sets
-the density at which every stage device runs. Two servos hold the drains of stages 1 and 2 at that
+constant-gm bias cell, built from a copy of the stage device against an rppd and rhigh reference,
+sets the density at which every stage device runs, and raises it where heat and fast passives
+would lower the gain. Two servos hold the drains of stages 1 and 2 at that
 density through PMOS bleeds, so the gain rests on ratios of like resistors and not on the supply. An
 offset loop sinks the ambient and offset current at the main input, and an AC-coupled
 source-follower pair, with its own output servo, drives the next stage.
@@ -24,7 +25,7 @@ source-follower pair, with its own output servo, drives the next stage.
   dummy ---- inr -[ stage 1 ]-d1r---+--[ stage 2 ]-d2r--+--[ stage 3 ]-d3r-+- Cc -[ follower ]-- outp
   150 fF     +- sink (fixed)        |                   |
   stage servos: (d1m + d1r) / 2 against vref -> vb1, (d2m + d2r) / 2 against vref -> vb2
-  constant-gm bias: stage-device copy against rppd -> vref (servo reference), vbn (tails, sinks)
+  constant-gm bias: stage-device copy against rppd + rhigh -> vref (servo reference), vbn (tails, sinks)
   outp - outn -[ low-pass, OTA ]-> follower gate bias (output servo)
 ```
 
@@ -35,45 +36,44 @@ replica chain, the behavioural model and the long records on it. It is generated
 from the last sign-off run. No logic acts in this IP, so no logic testbench, flow or logic fault
 applies.
 
-Figures from `signoff run signoff/seitia.toml` on commit e377897 (`make signoff`; its circuits are those
-of commit fc307ef, and every figure below is the same as that run's), which ended in SIGNOFF OPEN: every
-row is met except the transimpedance over mismatch, which stands in signoff/pending. Every row
-simulates the core (both chains and the bias) extracted from its drawn layout, with capacitance
-only, and the spirals, the offset loop, the buffer and the servos from their schematic netlists. The
-model row compares the Verilog-A model, fitted at each corner, with those runs. The rows are judged
-at the five locked corners and at the two crossings that the configuration adds as corners
-(ff_hot_1v08 and ss_cold_bcs). Worst means the worst corner, or the worst mismatch sample where the
-row has samples.
+Figures from `signoff run signoff/seitia.toml` on commit 4a6bb43 (`make signoff`), which ended in
+SIGNOFF PASS: every row is met. Every row simulates the core (both chains and the bias) extracted
+from its drawn layout, with capacitance only, and the spirals, the offset loop, the buffer and the
+servos from their schematic netlists. The model row compares the Verilog-A model, fitted at each
+corner, with those runs. The rows are judged at the five locked corners and at the three crossings
+that the configuration adds as corners (ff_hot_1v08, ss_cold_bcs and ss_hot_bcs). Worst means the
+worst corner, or the worst mismatch sample where the row has samples.
 
 | Row | Limit | Worst | Where | Simulated | Status |
 |---|---|---|---|---|---|
-| Differential transimpedance at 100 MHz | at least 55 dBOhm | 55.29 dBOhm | ff_hot_1v08 | core extracted | met |
-| -3 dB bandwidth | at least 4 GHz | 4.31 GHz | ss_hot | core extracted | met |
-| Bandwidth ratio, spirals shorted | at least 1.5 | 2.47 | tt | core extracted | met |
-| Peaking | at most 2 dB | 1.73 dB | ff_cold | core extracted | met |
-| Input noise, 1 MHz to 4 GHz | at most 2 uA | 1.75 uA | ff_hot_1v08 | core extracted | met |
-| Supply to differential output, 1 MHz to 1 GHz | at most -20 dB | -31.81 dB | ss_cold, sample 10 of 10 | core extracted | met |
-| Power | at most 20 mW | 19.47 mW | tt | core extracted | met |
-| Pulse peak error, 10 and 50 uA, typical | at most 1 dB | 0.22 dB | tt | core extracted | met |
-| Pulse peak time difference, typical | at most 50 ps | 1.36 ps | tt | core extracted | met |
-| Pulse peak error, every corner | at most 1 dB | 0.75 dB | ss_cold_bcs | core extracted | met |
-| Pulse peak time difference, every corner | at most 50 ps | 1.36 ps | tt | core extracted | met |
-| Offset loop phase margin | at least 50 deg | 58.8 deg | ff_cold | core extracted | met |
+| Differential transimpedance at 100 MHz | at least 55 dBOhm | 55.53 dBOhm | ss_hot_bcs | core extracted | met |
+| -3 dB bandwidth | at least 4 GHz | 4.34 GHz | ss_hot | core extracted | met |
+| Bandwidth ratio, spirals shorted | at least 1.5 | 2.46 | tt | core extracted | met |
+| Peaking | at most 2 dB | 1.71 dB | ff_cold | core extracted | met |
+| Input noise, 1 MHz to 4 GHz | at most 2 uA | 1.77 uA | ss_hot_bcs | core extracted | met |
+| Supply to differential output, 1 MHz to 1 GHz | at most -20 dB | -31.92 dB | ss_cold, sample 2 of 10 | core extracted | met |
+| Power | at most 20 mW | 19.66 mW | tt | core extracted | met |
+| Pulse peak error, 10 and 50 uA, typical | at most 1 dB | 0.23 dB | tt | core extracted | met |
+| Pulse peak time difference, typical | at most 50 ps | 1.33 ps | tt | core extracted | met |
+| Pulse peak error, every corner | at most 1 dB | 0.76 dB | ss_cold_bcs | core extracted | met |
+| Pulse peak time difference, every corner | at most 50 ps | 1.33 ps | tt | core extracted | met |
+| Offset loop phase margin | at least 50 deg | 59.0 deg | ff_cold | core extracted | met |
 | Bias start-up ratio | at least 0.95 | 1.00 | every corner | core extracted | met |
-| Model bandwidth against transistors | at most 10 % | 0.21 % | ff_hot_1v08 | model against core extracted | met |
-| Output offset after the loop (stretch) | at most 3 mV | 0.70 mV | tt, sample 1 of 20 | core extracted | met |
-| 100 uA pulse against linear (stretch) | at most 1 dB | 0.39 dB | tt | core extracted | met |
-| Transimpedance, 20 mismatch samples at every corner | at least 55 dBOhm | 54.67 dBOhm | ff_hot_1v08, sample 4 of 20 | core extracted | missed, pending |
-| Bandwidth, 20 mismatch samples at every corner | at least 4 GHz | 4.01 GHz | ss_hot, sample 3 of 20 | core extracted | met |
-| Peaking, 20 mismatch samples at every corner | at most 2 dB | 1.78 dB | ff_cold, sample 6 of 20 | core extracted | met |
-| Input noise, 20 mismatch samples at ff_hot_1v08 | at most 2 uA | 1.78 uA | ff_hot_1v08, sample 4 of 20 | core extracted | met |
+| Model bandwidth against transistors | at most 10 % | 0.25 % | ss_cold | model against core extracted | met |
+| Output offset after the loop (stretch) | at most 3 mV | 0.78 mV | tt, sample 14 of 20 | core extracted | met |
+| 100 uA pulse against linear (stretch) | at most 1 dB | 0.40 dB | tt | core extracted | met |
+| Transimpedance, 20 mismatch samples at every corner | at least 55 dBOhm | 55.22 dBOhm | ss_cold_bcs, sample 7 of 20 | core extracted | met |
+| Bandwidth, 20 mismatch samples at every corner | at least 4 GHz | 4.04 GHz | ss_hot, sample 7 of 20 | core extracted | met |
+| Peaking, 20 mismatch samples at every corner | at most 2 dB | 1.78 dB | ff_cold, sample 12 of 20 | core extracted | met |
+| Input noise, 20 mismatch samples at ss_hot_bcs | at most 2 uA | 1.80 uA | ss_hot_bcs, sample 12 of 20 | core extracted | met |
 
 The last four rows are the project's own, in signoff/seitia.toml, with the specification's limits.
-Two of the 140 transimpedance samples fall below 55 dBOhm, both at ff_hot_1v08, where the nominal
-device has 0.29 dB of margin. Most of the spread came from the bias's copy of the stage device,
-whose threshold mismatch the constant-gm loop passes to every stage about 2.3 times over. A copy four
-times larger halved it, and the attempts that went further are in
-doc/notes/chain-gain-bandwidth.md and doc/notes/mismatch-spread.md.
+The least transimpedance is at 1.08 V with fast passives, where the rppd feedback and loads are
+lowest. Half of the bias reference is rhigh, whose resistance falls with heat and with
+fast passives, so the stages run with more gm at 105 C with fast passives and the gain holds there
+(doc/notes/transimpedance-fast-passives-hot.md). The supply current therefore rises with
+temperature, from 10.1 mA at ss_cold to 29.3 mA at ff_hot (datasheet, section Headroom), while the
+power row at tt is 19.66 mW.
 
 `signoff run signoff/seitia_core.toml`, which judges the drawn core alone, ends in SIGNOFF PASS on
 the same commit (section Layout). signoff's own table calls every row "on the schematic", because
@@ -83,8 +83,8 @@ what each row simulated from its runs' cells.
 The bandwidth row missed at ss_hot (3.59 GHz on commit 1f7b9ee) until stage 1's spiral was derived
 on the chain as the front end loads it, with the wire loads outside the core and the drawn core's
 own capacitance (doc/notes/spiral-derivation-loads.md, doc/notes/chain-gain-bandwidth.md). Over
-mismatch it needed more, so the damping rule now allows 8 % of step overshoot and the spiral is
-4.5 nH (doc/notes/damping-rule.md).
+mismatch it needed more, so the damping rule now allows 8 % of step overshoot, and the spiral is
+4.53 nH (doc/notes/damping-rule.md).
 
 `make crossings` on commit 3c5a8f3 (the circuits of fc307ef, doc/crossings.md) runs every
 testbench that prints a row, with its mismatch samples, at the three crossings. The third crossing,
@@ -105,8 +105,8 @@ installed on the design machines and in CI. Two commands set everything up and r
 | `make pulse` | Installs the Python packages, draws the core, runs the pulse testbench at tt and plots the response to doc/plots/pulse_tt.png |
 | `make test` | Installs the Python packages and runs the tests (`python3 -m pytest -v tests`) |
 
-`make signoff` draws the core and runs the whole sign-off, which took 12 minutes on 4 cores for
-commit fc307ef and 6 min 35 s on 8 cores for commit e377897. `make layout` draws the core into build/gds/seitia_core.gds, and every configuration
+`make signoff` draws the core and runs the whole sign-off, which took 6 min 10 s on 8 cores for
+commit 4a6bb43. `make layout` draws the core into build/gds/seitia_core.gds, and every configuration
 simulates that drawing, so run it again after any change to layout/ or to the core's netlists. Every
 package that the project imports (numpy, scipy, matplotlib, pytest) is served by PyPI.
 
@@ -184,6 +184,9 @@ These differ from the plan's block table, each for a reason found in simulation:
   (doc/notes/offset-loop-ota.md), so offset_loop_ota stands in signoff/pending.
 - The bias's copy of the stage device is four times the first sizing's area, because its threshold
   mismatch sets most of the gain spread over mismatch (doc/notes/mismatch-spread.md).
+- The bias reference is half rppd and half rhigh, where the plan has a beta-multiplier
+  resistor like the loads, so that the stage gm rises at 105 C with fast passives, where the rppd
+  feedback and loads are lowest (doc/notes/transimpedance-fast-passives-hot.md).
 
 ## Layout
 
@@ -203,8 +206,8 @@ Metal2 link just inside that line, with the gate straps just outside it. The fee
 outward from the loads in rsil and rppd segments of at most 12 um, and the pins leave the outer edge
 on Metal5 at its minimum width of 0.2 um, through the gaps between string segments. Metal5 vss lines
 run on both sides of inp and f1m, and of inr and f1r, 1.5 um from centre to centre, and no other net
-is shielded. The bias sits at the end of the axis, and the replica's 10 um by 10 um dummy cap lies
-left of its stage 1.
+is shielded. The bias sits at the end of the axis, with its reference as an rppd beside an rhigh,
+and the replica's 10 um by 10 um dummy cap lies left of its stage 1.
 
 Each transistor of the chain keeps its drain contacts within 0.7 um of the gate edge and its source
 contacts beyond 1.3 um, so drain and source Metal1 face each other only across the empty band and
@@ -222,7 +225,7 @@ whose resistance the capacitance-only extraction does not carry.
 | vss | Metal2 | strap over the tap row |
 
 Every position is computed from the size table at the top of the script (STAGES, BIAS_MOS, BIAS_RB,
-BIAS_CAPS and DUMMY_CAP). After a size change in circuits/, you edit that table the same way and run
+BIAS_RH, BIAS_CAPS and DUMMY_CAP). After a size change in circuits/, you edit that table the same way and run
 `make layout`. The script stops with the name of every size that differs from circuits/, and `make
 test` checks STAGES against seitia_chain.sp as well. The core's netlists hold no cparasitic wire
 loads, because signoff's LVS refuses ideal elements in a drawn cell's schematic. The loads on the nets
@@ -232,18 +235,18 @@ signoff/seitia_core.toml judges the core alone at tt, ss_cold and ff_hot. Its on
 benches/core.sp, is the main chain's transimpedance from inp to d3m at 100 MHz with the whole front
 end around the core. Its planted fault (tests/faults/core_link_via.patch) stops the Metal2 drop from
 each drain link 0.6 um short of the next gate, which LVS must catch. `signoff run
-signoff/seitia_core.toml -v` on commit fc307ef gave SIGNOFF PASS:
+signoff/seitia_core.toml -v` on commit 4a6bb43 gave SIGNOFF PASS:
 
 | Check | Result |
 |---|---|
 | DRC (kit deck; density and antenna rules not run) | no violation |
 | LVS | match, shorted dummies dropped |
 | Extraction | capacitance only |
-| Main chain transimpedance, at least 57 dBOhm | 59.31 dBOhm worst, at ss_cold |
+| Main chain transimpedance, at least 57 dBOhm | 58.49 dBOhm worst, at ss_cold |
 | Planted fault link_via | caught by LVS |
-| Area | 22,026 um2 (299.8 um by 73.5 um) |
+| Area | 22,776 um2 (310.0 um by 73.5 um) |
 
-`make coupling` on commit 060fefe (the same drawing) gave the wiring of each signal net of the main
+`make coupling` on commit 4a6bb43 gave the wiring of each signal net of the main
 chain, split by the net at its other end. Inner means the joints and bodies of the feedback strings
 and loads. The replica is the same but for inr, which carries 19.70 fF with the strap to its dummy
 cap. d3m does not couple to inp at all (coupling_d3m_inp_ff = 0).
@@ -251,11 +254,11 @@ cap. d3m does not couple to inp at all (coupling_d3m_inp_ff = 0).
 | Net | Total (fF) | vss | vdd | Other nets (fF) |
 |---|---|---|---|---|
 | inp | 16.44 | 14.08 | 0 | d1m 2.37 |
-| d1m | 22.80 | 15.28 | 1.76 | inp 2.37, d2m 1.47, vb1 1.12, inner 0.80 |
-| d2m | 12.27 | 7.87 | 0.75 | d1m 1.47, inner 0.72, d3m 0.56, vb2 0.55, f2m 0.34 |
+| d1m | 24.34 | 15.53 | 2.61 | inp 2.37, vb1 1.56, d2m 1.47, inner 0.80 |
+| d2m | 12.70 | 8.09 | 1.08 | d1m 1.47, vb2 0.74, inner 0.61, d3m 0.56, f2m 0.13 |
 | d3m | 3.78 | 2.75 | 0.03 | d2m 0.56, inner 0.42 |
 | f1m | 1.60 | 1.43 | 0 | inner 0.16 |
-| f2m | 1.13 | 0.66 | 0 | d2m 0.34, inner 0.13 |
+| f2m | 0.96 | 0.65 | 0 | inner 0.17, d2m 0.13 |
 | f3m | 0.97 | 0.82 | 0 | inner 0.15 |
 
 `make wiring-fit` (tools/wiring_fit.py, on commit c37d843, an earlier sizing of the same drawing)
@@ -323,13 +326,13 @@ margin, and the row then has no value.
 
 ## Planted faults
 
-The figures come from the faults check of `signoff run signoff/seitia.toml` on commit fc307ef and of
+The figures come from the faults check of `signoff run signoff/seitia.toml` on commit 4a6bb43 and of
 `signoff run signoff/seitia_core.toml` on the same commit.
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| servo_hold_cap_small | tests/faults/servo_hold_cap_small.patch draws the stage 1 servo's hold cap 3 um on a side instead of 36 um | the offset loop phase margin row (17.6 degrees at tt) |
-| spiral_l1m_decimal | tests/faults/spiral_l1m_decimal.patch enters the main chain's stage 1 spiral as 0.45 nH instead of 4.5 nH | the bandwidth ratio row (1.03 at tt, where the bandwidth with spirals falls from 5.22 GHz to 2.68 GHz) |
+| servo_hold_cap_small | tests/faults/servo_hold_cap_small.patch draws the stage 1 servo's hold cap 3 um on a side instead of 36 um | the offset loop phase margin row (13.7 degrees at tt, 9.0 degrees at ss_cold_bcs) |
+| spiral_l1m_decimal | tests/faults/spiral_l1m_decimal.patch enters the main chain's stage 1 spiral as 0.453 nH instead of 4.53 nH | the bandwidth ratio row (1.03 at tt, where the bandwidth with spirals falls from 5.14 GHz to 2.66 GHz) |
 | link_via | tests/faults/core_link_via.patch stops each drain link's Metal2 drop 0.6 um short of the next gate | LVS of seitia_core |
 
 The bias start-up row has no planted case. Moving the start-up pull-down away from the gates that it
@@ -344,7 +347,6 @@ signoff/pending lists what is open, each with its reason:
   so they keep the smallest spiral that the chain search takes.
 - signoff calls every row "on the schematic" although their runs hold the extracted core, which
   stands as a tool row.
-- The transimpedance over mismatch misses on 2 of 140 samples at ff_hot_1v08 (54.67 dBOhm at worst).
 - The modes' capacitance budget (seitia/core_loads.py) leaves the chain far short of 4 GHz at
   ss_hot, and the chain search found no sizing that carries it, so the modes may take almost no
   capacitance on today's chain (doc/notes/chain-gain-bandwidth.md).

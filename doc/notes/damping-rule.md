@@ -70,3 +70,6 @@ In `make inductors` on the circuits of commit 0701d66, a factor of 0.88 (4.52 nH
 rows with. The factor now falls in steps of 0.005, which reaches 0.875.
 `make inductors` on the circuits of commit fc307ef derives 0.875 (4.50 nH), with the step at 7.91 %
 of overshoot at worst (ff_cold).
+
+For the bias reference, bleeds and stage 2 and 3 feedback of commit 8cc76c9, `make inductors` derives
+0.83 of an exact 5.34 nH (4.44 nH), with the step at 7.90 % of overshoot at worst (ss_cold_bcs).

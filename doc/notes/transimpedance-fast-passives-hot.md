@@ -41,17 +41,42 @@ patched in the copies. The copies and their scripts were not kept.
    4.222 GHz at ss_hot. A stage 2 bleed of 0.2 um at its old width gave 54.45 dBOhm, so the gain came
    from the bleeds' strength, which the servos had run out of, and not from their output resistance.
 3. With 0.75 in rhigh, both bleeds 1.5 times wider at 0.13 um, so that each servo keeps its range at
-   ss_hot_bcs. In the patched copies this gave 55.52 dBOhm at ss_hot_bcs and 4.321 GHz at ss_hot, and
-   with a 4.55 nH spiral 55.29 dBOhm over 20 mismatch samples at ss_hot_bcs, 57.10 dBOhm over those
-   at ff_hot_1v08 and 4.042 GHz over those at ss_hot, with the step at 7.93 % at ff_cold.
+   ss_hot_bcs, built on commit c6cbb21 with stage 1's spiral derived again (4.53 nH). `signoff run
+   signoff/seitia.toml` on commit 4a6bb43 passed every row at the eight corners, with 55.53 dBOhm at
+   ss_hot_bcs and 4.043 GHz at worst over the samples at ss_hot. `make crossings` then found the
+   crossing ff_cold_wcs (fast, 1.32 V, -40 C, slow passives) broken. There the reference was 1.24
+   times the all-rppd value, the stages ran below the density that their loads feed at 1.32 V, the
+   stage 2 servo rested at vdd and d2 rose to 0.74 V, so stage 3 sat in triode with its drain at
+   0.19 V. The transimpedance was 54.89 dBOhm, and the stage 1 servo, its bleed almost off, had
+   -1.3 dB of loop gain, so the loop testbench printed no margin.
+4. With half of the reference in rhigh, tried on copies of the extracted netlists that `signoff sim`
+   made for attempt 3, with the reference edited, ff_cold_wcs came back to 58.1 dBOhm with stage 3's drain at 0.24 V and a stage 1 servo gain of 17.4 dB, and
+   ss_hot_bcs held 55.23 dBOhm. Built and run over 20 samples at ss_hot, the bandwidth fell to
+   3.996 GHz on sample 14.
+
+Three changes then gave the bandwidth and the margin back, each tried first on the same copies.
+
+- Stage 3's rsil, 103 um of 2 um width, put its body capacitance (about 27 fF in the kit's model) on
+  d3 through only 0.36 kOhm. At 1 um width and half the length it raised the bandwidth at ss_hot
+  from 4.31 GHz to 4.54 GHz, and the peaking at ff_cold from 1.71 dB to 2.01 dB, which a smaller
+  stage 1 spiral takes back.
+- Stage 2's load a tenth higher (262 ohm) and its feedback a fifth higher (992 ohm), with its bleed
+  resized by the search's own rule (87.2 um), raised ss_hot_bcs by 0.6 dB and ss_cold_bcs by
+  0.6 dB. The higher load also feeds less current at 1.32 V, so at ff_cold_wcs d2 stays lower and
+  stage 3's drain rose from 0.24 V to 0.33 V (61.1 dBOhm). It lowered the peaking at ff_cold to
+  1.48 dB at the same spiral.
+- The servo inputs divided by 0.7 instead of 0.8 let the servos reach lower bleed gates and raised
+  ss_hot_bcs by 0.21 dB, but built together with the two changes above they widened the spread over
+  mismatch (sigma 0.28 dB against 0.20 dB at ss_hot_bcs, 0.52 dB against 0.48 dB at ss_cold_bcs),
+  and the least sample was lower at every corner tried. The dividers stay at 0.8.
 
 Resizing the followers to 20 um at 0.13 um, which the plan names for the drawn channel, freed
-0.21 GHz at ss_hot in the same copies but raised the peaking at ff_cold from 1.73 dB to 1.95 dB,
-and was not needed.
+0.21 GHz at ss_hot in the same copies but raised the peaking at ff_cold from 1.73 dB to 1.95 dB and
+moves the output common mode, and was not needed.
 
 ## Fix
 
-Attempt 3 is built. The bias reference is XRB (rppd, 0.36 kOhm at tt) in series with XRH (rhigh,
-1.08 kOhm at tt), drawn side by side in the core, and the bleeds are 206.3 um and 79.4 um. The stage
-current at tt is unchanged, and it rises with temperature, to about 30 mA at ff_hot against 22.5 mA
-before. Stage 1's spiral was derived again by `make inductors`.
+The bias reference is XRB (rppd, 0.72 kOhm at tt) in series with XRH (rhigh, 0.72 kOhm at tt), drawn
+side by side in the core. The bleeds are 206.3 um and 87.2 um, stage 2's load and feedback are
+262 ohm and 992 ohm, and stage 3's rsil is 1 um wide. `make inductors` derives stage 1's spiral
+again, 4.44 nH (0.83 of an exact 5.34 nH), with the step at 7.90 % at worst (ss_cold_bcs).
