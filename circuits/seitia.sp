@@ -16,7 +16,7 @@ Xcore inp inr d1m f1m d2m f2m d3m f3m d1r f1r d2r f2r d3r f3r vb1 vb2 vbn vref v
 
 * spirals, main then replica
 * L1 is the derived value from the chain model (make inductors): the exact cancellation value at tt
-* with this level's wire loads and the drawn core's wiring, 5.34 nH, lowered by the factor 0.83 at
+* with this level's wire loads and the drawn core's wiring, 5.35 nH, lowered by the factor 0.83 at
 * which the whole front end's step overshoots by at most 8 % at every corner. Stages 2 and 3 feed
 * back through more than 194 ohm, where no spiral can cancel a pole, so theirs are the smallest
 * that the model takes.

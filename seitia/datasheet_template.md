@@ -124,9 +124,8 @@ area, because its threshold mismatch reaches every stage's overdrive about 2.3 t
 same 0.8 and compares them in a long five-transistor OTA, whose output drives the bleed gates. A
 drain below vref pulls the bleed gate down, and the bleed adds current until the drain, which is the
 next stage's gate, sits at the copy's voltage. A 1.9 pF cap from each bleed gate to vdd sets the
-servo's dominant pole and keeps the bleed's gate-source voltage still under supply ripple. The stage 2
-bleed is off at ss_cold and ff_cold, where the load alone carries the stage current, and its servo
-then rests with its output near vdd.
+servo's dominant pole and keeps the bleed's gate-source voltage still under supply ripple.
+{bleeds_off}
 
 ## Headroom
 
@@ -172,17 +171,17 @@ run with each spiral's Rsi shorted, made while the tail was traced and not kept,
 
 Each spiral is the project's lumped model (seitia_spiral) outside the drawn core. Stage 1's spiral is
 derived from the zero-pole cancellation condition on the chain model (`make inductors` on the
-circuits of commit d48e26e, doc/inductors.md). The chain model carries the wire loads that the top
+circuits of commit 56dda76, doc/inductors.md). The chain model carries the wire loads that the top
 level puts on the chain's nets and the drawn core's wiring and finger fringe, as fitted on its
 extraction. The exact value is the l at which the stage's left-half-plane feedback zero meets the
 lowest real pole that it reaches, with the spiral's own Cox, Rsi, Csi, Cs and Rs set at every l:
-5.34 nH at tt, meeting the pole at 3.18 GHz. Equation 5.4 of Ghasemi, "Analysis and Design of
-Wideband CMOS Transimpedance Amplifiers Using Inductive Feedback", chapter 5, gives 11.70 nH for the
+5.35 nH at tt, meeting the pole at 3.19 GHz. Equation 5.4 of Ghasemi, "Analysis and Design of
+Wideband CMOS Transimpedance Amplifiers Using Inductive Feedback", chapter 5, gives 11.68 nH for the
 same stage as a first estimate. The damping rule lowers the exact value in steps of 0.005 until the
 spiral is at most 5 nH and the whole front end's step overshoots by at most 8 % at every corner.
 The plan's 6.8 %, the overshoot of a lone pair with a damping of 0.65, left the bandwidth over
 mismatch short at ss_hot (doc/notes/damping-rule.md). The factor is 0.83, so the spiral is 4.44 nH,
-and the step overshoots by 7.90 % at worst (ss_cold_bcs). Stages 2 and 3 feed back through more than
+and the step overshoots by 7.88 % at worst (ss_cold_bcs). Stages 2 and 3 feed back through more than
 194 ohm plus 1/Gm, where a spiral's feedback zero is a complex pair that meets no real pole, so they
 keep 0.30 nH, the smallest spiral that the chain search takes (doc/notes/spiral-real-zero.md).
 

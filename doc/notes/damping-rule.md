@@ -71,5 +71,6 @@ rows with. The factor now falls in steps of 0.005, which reaches 0.875.
 `make inductors` on the circuits of commit fc307ef derives 0.875 (4.50 nH), with the step at 7.91 %
 of overshoot at worst (ff_cold).
 
-For the bias reference, bleeds and stage 2 and 3 feedback of commit 8cc76c9, `make inductors` derives
-0.83 of an exact 5.34 nH (4.44 nH), with the step at 7.90 % of overshoot at worst (ss_cold_bcs).
+For the bias reference, bleeds and stage 2 and 3 feedback of row 22 of the design review, `make
+inductors` on the circuits of commit 56dda76 derives 0.83 of an exact 5.35 nH (4.44 nH), with the
+step at 7.88 % of overshoot at worst (ss_cold_bcs).

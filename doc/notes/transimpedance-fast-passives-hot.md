@@ -79,4 +79,5 @@ moves the output common mode, and was not needed.
 The bias reference is XRB (rppd, 0.72 kOhm at tt) in series with XRH (rhigh, 0.72 kOhm at tt), drawn
 side by side in the core. The bleeds are 206.3 um and 87.2 um, stage 2's load and feedback are
 262 ohm and 992 ohm, and stage 3's rsil is 1 um wide. `make inductors` derives stage 1's spiral
-again, 4.44 nH (0.83 of an exact 5.34 nH), with the step at 7.90 % at worst (ss_cold_bcs).
+again, 4.44 nH (0.83 of an exact 5.35 nH, on the circuits of commit 56dda76), with the step at
+7.88 % at worst (ss_cold_bcs).
