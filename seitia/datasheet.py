@@ -252,6 +252,21 @@ def headroom_table(spec, order, every):
     return table(header, body)
 
 
+def bleeds_off(spec, order):
+    """Sentence naming the corners where a bleed carries no current, from the same figures as the table."""
+    off = {}
+    for corner in order:
+        figures = read_figures(run_folder(spec, "ac", corner) / "run.log", HEADROOM)
+        for stage in (1, 2):
+            if figures[f"bleed{stage}_vsg_v"] < BLEED_OFF_V:
+                off.setdefault(stage, []).append(corner)
+    if not off:
+        return "Both bleeds carry current at every corner."
+    parts = [f"The stage {stage} bleed is off at {', '.join(found)}" for stage, found in sorted(off.items())]
+    return (". ".join(parts) + ", where the load alone carries the stage current, and its servo then "
+            "rests with its output near vdd.")
+
+
 def extras_table(spec, order):
     """Figures that the pulse and loop testbenches print beside their rows."""
     names = ("Step overshoot (%)", "Tail 300 ps after the fall (% of peak)", "Tail 600 ps after the fall (% of peak)",
@@ -374,6 +389,7 @@ def build(spec=SPEC, stamp=STAMP, replica_path=REPLICA, root=ROOT):
         "mismatch_table": mismatch_table(rows, values, order),
         "extras_table": extras_table(root / spec, order),
         "headroom_table": headroom_table(root / spec, order, every),
+        "bleeds_off": bleeds_off(root / spec, order),
         "poles_table": poles_table(fitted, order),
         "agreement_table": agreement_table(fitted, order, root / spec),
         "parameter_table": parameter_table(fitted, order, model_parameters(root / MODEL_SOURCE)),

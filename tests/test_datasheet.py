@@ -79,6 +79,22 @@ def test_run_log_figures(tmp_path):
         datasheet.read_figures(log, ("load1_v", "vb1_v"))
 
 
+def write_headroom(folder, bleed1, bleed2):
+    folder.mkdir(parents=True)
+    names = [name for name in datasheet.HEADROOM if not name.startswith("bleed")]
+    lines = [f"{name} = 0.5" for name in names] + [f"bleed1_vsg_v = {bleed1}", f"bleed2_vsg_v = {bleed2}"]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def test_bleeds_off_named_by_the_headroom_figures(tmp_path):
+    write_headroom(tmp_path / "ac" / "tt", 0.56, 0.47)
+    write_headroom(tmp_path / "ac" / "ff_cold", 0.50, 0.03)
+    write_headroom(tmp_path / "ac" / "ff_hot", 0.02, 0.05)
+    text = datasheet.bleeds_off(tmp_path, ["tt", "ff_cold", "ff_hot"])
+    assert text.startswith("The stage 1 bleed is off at ff_hot. The stage 2 bleed is off at ff_cold, ff_hot,")
+    assert datasheet.bleeds_off(tmp_path, ["tt"]) == "Both bleeds carry current at every corner."
+
+
 def test_model_parameters_read_from_the_model():
     names = [name for name, _ in datasheet.model_parameters()]
     assert names[:3] == ["vin", "rin", "zt"]
