@@ -10,7 +10,7 @@ A return is listed as a miss when its peak error exceeds 1 dB, and a corner when
 
 ## Run
 
-This page and its figure come from `python3 -m seitia.records pulse-train --runs build/signoff/seitia.sim.model/spec/model --out-md doc/pulse-train.md --out-png doc/plots/pulse_train.png --label 'model fitted by signoff sim model on 5c7ce41 (clean)'` (model fitted by signoff sim model on 5c7ce41 (clean)). The train is drawn by numpy's default_rng with seed 7321, so every corner sees the same returns. You can find every return's figures in build/records/CORNER/pulse-train/returns.csv, beside the deck and its log.
+This page and its figure come from `python3 -m seitia.records pulse-train --runs build/signoff/seitia.sim.model/spec/model --out-md doc/pulse-train.md --out-png doc/plots/pulse_train.png --label 'model fitted by signoff sim model on 49511d8 (clean)'` (model fitted by signoff sim model on 49511d8 (clean)). The train is drawn by numpy's default_rng with seed 7321, so every corner sees the same returns. You can find every return's figures in build/records/CORNER/pulse-train/returns.csv, beside the deck and its log.
 
 ![Peak error and delay of every return at every corner](plots/pulse_train.png)
 
@@ -24,18 +24,18 @@ The corner is tt, 1.2 V, 27 C, and its model is read from build/signoff/seitia.s
 
 | Figure | Value | Return |
 |---|---|---|
-| Midband transimpedance | 57.77 dBOhm (773.7 Ohm) | |
-| Mean peak error | -0.001 dB | |
-| Lowest peak error | -0.001 dB | return 3 (44.8 uA, 20.3 ns after the one before) |
-| Highest peak error | +0.000 dB | return 34 (5.0 uA, 49.8 ns after the one before) |
-| Largest peak error magnitude | 0.001 dB | return 3 (44.8 uA, 20.3 ns after the one before) |
-| Median delay | 170.38 ps | |
-| Earliest peak | 170.36 ps | return 1135 (92.1 uA, 198.8 ns after the one before) |
-| Latest peak | 170.53 ps | return 1234 (5.3 uA, 196.2 ns after the one before) |
-| Delay spread | 0.164 ps | |
-| Timing resolution (largest step at a peak time) | 6.79 ps | |
-| Simulated points | 1327827 | |
-| ngspice wall time | 38.2 s | |
+| Midband transimpedance | 58.30 dBOhm (822.1 Ohm) | |
+| Mean peak error | +0.029 dB | |
+| Lowest peak error | +0.027 dB | return 1781 (5.1 uA, 128.7 ns after the one before) |
+| Highest peak error | +0.030 dB | return 985 (5.1 uA, 142.1 ns after the one before) |
+| Largest peak error magnitude | 0.030 dB | return 985 (5.1 uA, 142.1 ns after the one before) |
+| Median delay | -305.36 ps | |
+| Earliest peak | -305.39 ps | return 345 (36.1 uA, 41.2 ns after the one before) |
+| Latest peak | -305.24 ps | return 1781 (5.1 uA, 128.7 ns after the one before) |
+| Delay spread | 0.146 ps | |
+| Timing resolution (largest step at a peak time) | 4.21 ps | |
+| Simulated points | 1363298 | |
+| ngspice wall time | 37.2 s | |
 
 ## ss_cold
 
@@ -43,18 +43,18 @@ The corner is ss, 1.08 V, -40 C, res wcs, cap wcs, hbt wcs, and its model is rea
 
 | Figure | Value | Return |
 |---|---|---|
-| Midband transimpedance | 57.84 dBOhm (779.6 Ohm) | |
-| Mean peak error | +0.004 dB | |
-| Lowest peak error | +0.004 dB | return 3 (44.8 uA, 20.3 ns after the one before) |
-| Highest peak error | +0.004 dB | return 34 (5.0 uA, 49.8 ns after the one before) |
-| Largest peak error magnitude | 0.004 dB | return 34 (5.0 uA, 49.8 ns after the one before) |
-| Median delay | 177.54 ps | |
-| Earliest peak | 177.53 ps | return 1109 (63.5 uA, 188.1 ns after the one before) |
-| Latest peak | 177.66 ps | return 917 (5.7 uA, 188.5 ns after the one before) |
-| Delay spread | 0.132 ps | |
-| Timing resolution (largest step at a peak time) | 6.21 ps | |
-| Simulated points | 1322270 | |
-| ngspice wall time | 37.8 s | |
+| Midband transimpedance | 56.73 dBOhm (686.3 Ohm) | |
+| Mean peak error | +0.005 dB | |
+| Lowest peak error | +0.005 dB | return 1 (88.0 uA, the first) |
+| Highest peak error | +0.006 dB | return 162 (5.8 uA, 43.8 ns after the one before) |
+| Largest peak error magnitude | 0.006 dB | return 162 (5.8 uA, 43.8 ns after the one before) |
+| Median delay | 188.76 ps | |
+| Earliest peak | 188.75 ps | return 618 (99.8 uA, 167.5 ns after the one before) |
+| Latest peak | 188.89 ps | return 1781 (5.1 uA, 128.7 ns after the one before) |
+| Delay spread | 0.139 ps | |
+| Timing resolution (largest step at a peak time) | 6.15 ps | |
+| Simulated points | 1305148 | |
+| ngspice wall time | 31.9 s | |
 
 ## ss_hot
 
@@ -62,18 +62,18 @@ The corner is ss, 1.08 V, 105 C, res wcs, cap wcs, hbt wcs, and its model is rea
 
 | Figure | Value | Return |
 |---|---|---|
-| Midband transimpedance | 56.31 dBOhm (653.9 Ohm) | |
+| Midband transimpedance | 57.52 dBOhm (751.6 Ohm) | |
 | Mean peak error | +0.002 dB | |
 | Lowest peak error | +0.002 dB | return 1 (88.0 uA, the first) |
 | Highest peak error | +0.003 dB | return 34 (5.0 uA, 49.8 ns after the one before) |
 | Largest peak error magnitude | 0.003 dB | return 34 (5.0 uA, 49.8 ns after the one before) |
-| Median delay | 179.79 ps | |
-| Earliest peak | 179.77 ps | return 612 (99.8 uA, 132.0 ns after the one before) |
-| Latest peak | 179.93 ps | return 34 (5.0 uA, 49.8 ns after the one before) |
-| Delay spread | 0.162 ps | |
-| Timing resolution (largest step at a peak time) | 8.41 ps | |
-| Simulated points | 1251648 | |
-| ngspice wall time | 34.3 s | |
+| Median delay | 182.60 ps | |
+| Earliest peak | 182.58 ps | return 311 (87.0 uA, 132.6 ns after the one before) |
+| Latest peak | 182.75 ps | return 34 (5.0 uA, 49.8 ns after the one before) |
+| Delay spread | 0.172 ps | |
+| Timing resolution (largest step at a peak time) | 7.24 ps | |
+| Simulated points | 1284766 | |
+| ngspice wall time | 32.1 s | |
 
 ## ff_cold
 
@@ -81,18 +81,18 @@ The corner is ff, 1.32 V, -40 C, res bcs, cap bcs, hbt bcs, and its model is rea
 
 | Figure | Value | Return |
 |---|---|---|
-| Midband transimpedance | 60.07 dBOhm (1008.2 Ohm) | |
-| Mean peak error | +0.442 dB | |
-| Lowest peak error | +0.441 dB | return 1350 (8.2 uA, 79.8 ns after the one before) |
-| Highest peak error | +0.443 dB | return 780 (5.1 uA, 45.4 ns after the one before) |
-| Largest peak error magnitude | 0.443 dB | return 780 (5.1 uA, 45.4 ns after the one before) |
-| Median delay | -330.23 ps | |
-| Earliest peak | -330.25 ps | return 1699 (29.7 uA, 34.7 ns after the one before) |
-| Latest peak | -330.18 ps | return 1641 (6.4 uA, 129.9 ns after the one before) |
+| Midband transimpedance | 60.20 dBOhm (1023.5 Ohm) | |
+| Mean peak error | +0.519 dB | |
+| Lowest peak error | +0.518 dB | return 1251 (6.3 uA, 130.1 ns after the one before) |
+| Highest peak error | +0.520 dB | return 1234 (5.3 uA, 196.2 ns after the one before) |
+| Largest peak error magnitude | 0.520 dB | return 1234 (5.3 uA, 196.2 ns after the one before) |
+| Median delay | -328.29 ps | |
+| Earliest peak | -328.30 ps | return 1876 (84.0 uA, 56.0 ns after the one before) |
+| Latest peak | -328.23 ps | return 1251 (6.3 uA, 130.1 ns after the one before) |
 | Delay spread | 0.070 ps | |
-| Timing resolution (largest step at a peak time) | 4.32 ps | |
-| Simulated points | 1435662 | |
-| ngspice wall time | 43.4 s | |
+| Timing resolution (largest step at a peak time) | 4.21 ps | |
+| Simulated points | 1475722 | |
+| ngspice wall time | 39.2 s | |
 
 ## ff_hot
 
@@ -100,18 +100,18 @@ The corner is ff, 1.32 V, 105 C, res bcs, cap bcs, hbt bcs, and its model is rea
 
 | Figure | Value | Return |
 |---|---|---|
-| Midband transimpedance | 57.88 dBOhm (783.0 Ohm) | |
-| Mean peak error | +0.276 dB | |
-| Lowest peak error | +0.274 dB | return 551 (8.0 uA, 101.6 ns after the one before) |
-| Highest peak error | +0.278 dB | return 767 (5.2 uA, 168.7 ns after the one before) |
-| Largest peak error magnitude | 0.278 dB | return 767 (5.2 uA, 168.7 ns after the one before) |
-| Median delay | -323.20 ps | |
-| Earliest peak | -323.22 ps | return 483 (71.5 uA, 116.4 ns after the one before) |
-| Latest peak | -323.11 ps | return 1641 (6.4 uA, 129.9 ns after the one before) |
-| Delay spread | 0.103 ps | |
-| Timing resolution (largest step at a peak time) | 4.83 ps | |
-| Simulated points | 1327610 | |
-| ngspice wall time | 38.2 s | |
+| Midband transimpedance | 59.14 dBOhm (905.7 Ohm) | |
+| Mean peak error | +0.480 dB | |
+| Lowest peak error | +0.479 dB | return 276 (5.2 uA, 185.1 ns after the one before) |
+| Highest peak error | +0.482 dB | return 466 (5.3 uA, 178.7 ns after the one before) |
+| Largest peak error magnitude | 0.482 dB | return 466 (5.3 uA, 178.7 ns after the one before) |
+| Median delay | -328.43 ps | |
+| Earliest peak | -328.45 ps | return 814 (99.7 uA, 67.9 ns after the one before) |
+| Latest peak | -328.35 ps | return 276 (5.2 uA, 185.1 ns after the one before) |
+| Delay spread | 0.093 ps | |
+| Timing resolution (largest step at a peak time) | 4.58 ps | |
+| Simulated points | 1398130 | |
+| ngspice wall time | 38.3 s | |
 
 ## ff_hot_1v08
 
@@ -119,18 +119,18 @@ The corner is ff, 1.08 V, 105 C, res bcs, cap bcs, hbt bcs, and its model is rea
 
 | Figure | Value | Return |
 |---|---|---|
-| Midband transimpedance | 55.20 dBOhm (575.8 Ohm) | |
-| Mean peak error | +0.238 dB | |
-| Lowest peak error | +0.236 dB | return 581 (8.0 uA, 19.4 ns after the one before) |
-| Highest peak error | +0.240 dB | return 767 (5.2 uA, 168.7 ns after the one before) |
-| Largest peak error magnitude | 0.240 dB | return 767 (5.2 uA, 168.7 ns after the one before) |
-| Median delay | -319.81 ps | |
-| Earliest peak | -319.83 ps | return 819 (98.8 uA, 55.8 ns after the one before) |
-| Latest peak | -319.69 ps | return 34 (5.0 uA, 49.8 ns after the one before) |
-| Delay spread | 0.138 ps | |
-| Timing resolution (largest step at a peak time) | 5.11 ps | |
-| Simulated points | 1272028 | |
-| ngspice wall time | 34.7 s | |
+| Midband transimpedance | 57.38 dBOhm (739.3 Ohm) | |
+| Mean peak error | +0.474 dB | |
+| Lowest peak error | +0.473 dB | return 689 (6.7 uA, 121.3 ns after the one before) |
+| Highest peak error | +0.476 dB | return 1234 (5.3 uA, 196.2 ns after the one before) |
+| Largest peak error magnitude | 0.476 dB | return 1234 (5.3 uA, 196.2 ns after the one before) |
+| Median delay | -326.81 ps | |
+| Earliest peak | -326.82 ps | return 986 (68.6 uA, 157.6 ns after the one before) |
+| Latest peak | -326.72 ps | return 162 (5.8 uA, 43.8 ns after the one before) |
+| Delay spread | 0.101 ps | |
+| Timing resolution (largest step at a peak time) | 5.10 ps | |
+| Simulated points | 1357067 | |
+| ngspice wall time | 40.1 s | |
 
 ## ss_cold_bcs
 
@@ -138,15 +138,34 @@ The corner is ss, 1.08 V, -40 C, res bcs, cap bcs, hbt bcs, and its model is rea
 
 | Figure | Value | Return |
 |---|---|---|
-| Midband transimpedance | 55.98 dBOhm (629.4 Ohm) | |
-| Mean peak error | +0.421 dB | |
-| Lowest peak error | +0.420 dB | return 867 (8.6 uA, 21.7 ns after the one before) |
-| Highest peak error | +0.423 dB | return 767 (5.2 uA, 168.7 ns after the one before) |
-| Largest peak error magnitude | 0.423 dB | return 767 (5.2 uA, 168.7 ns after the one before) |
-| Median delay | -326.93 ps | |
-| Earliest peak | -326.94 ps | return 158 (63.7 uA, 191.0 ns after the one before) |
-| Latest peak | -326.84 ps | return 1140 (5.1 uA, 102.0 ns after the one before) |
-| Delay spread | 0.100 ps | |
-| Timing resolution (largest step at a peak time) | 4.76 ps | |
-| Simulated points | 1379148 | |
-| ngspice wall time | 39.2 s | |
+| Midband transimpedance | 56.67 dBOhm (681.3 Ohm) | |
+| Mean peak error | +0.575 dB | |
+| Lowest peak error | +0.573 dB | return 1781 (5.1 uA, 128.7 ns after the one before) |
+| Highest peak error | +0.576 dB | return 1140 (5.1 uA, 102.0 ns after the one before) |
+| Largest peak error magnitude | 0.576 dB | return 1140 (5.1 uA, 102.0 ns after the one before) |
+| Median delay | -327.32 ps | |
+| Earliest peak | -327.33 ps | return 185 (37.7 uA, 17.2 ns after the one before) |
+| Latest peak | -327.23 ps | return 1781 (5.1 uA, 128.7 ns after the one before) |
+| Delay spread | 0.093 ps | |
+| Timing resolution (largest step at a peak time) | 4.85 ps | |
+| Simulated points | 1436954 | |
+| ngspice wall time | 36.6 s | |
+
+## ss_hot_bcs
+
+The corner is ss, 1.08 V, 105 C, res bcs, cap bcs, hbt bcs, and its model is read from build/signoff/seitia.sim.model/spec/model/ss_hot_bcs.
+
+| Figure | Value | Return |
+|---|---|---|
+| Midband transimpedance | 55.81 dBOhm (617.1 Ohm) | |
+| Mean peak error | +0.422 dB | |
+| Lowest peak error | +0.421 dB | return 689 (6.7 uA, 121.3 ns after the one before) |
+| Highest peak error | +0.424 dB | return 34 (5.0 uA, 49.8 ns after the one before) |
+| Largest peak error magnitude | 0.424 dB | return 34 (5.0 uA, 49.8 ns after the one before) |
+| Median delay | -323.64 ps | |
+| Earliest peak | -323.65 ps | return 1403 (99.5 uA, 74.1 ns after the one before) |
+| Latest peak | -323.55 ps | return 1476 (5.8 uA, 68.5 ns after the one before) |
+| Delay spread | 0.102 ps | |
+| Timing resolution (largest step at a peak time) | 4.91 ps | |
+| Simulated points | 1351774 | |
+| ngspice wall time | 35.3 s | |
