@@ -10,7 +10,7 @@ The transient runs at reltol 1e-6 with steps bounded at 5 ps. The window counts 
 
 ## Run
 
-This page and its figure come from `python3 -m seitia.records aggressor --runs build/signoff/seitia.sim.model/spec/model --out-md doc/aggressor.md --out-png doc/plots/aggressor.png --label 'model fitted by signoff sim model on 5c7ce41 (clean)'` (model fitted by signoff sim model on 5c7ce41 (clean)). The record holds no random draw. You can find each corner's deck, log and waveform in build/records/CORNER/aggressor if you need to look closer.
+This page and its figure come from `python3 -m seitia.records aggressor --runs build/signoff/seitia.sim.model/spec/model --out-md doc/aggressor.md --out-png doc/plots/aggressor.png --label 'model fitted by signoff sim model on 48fe223 (changed)'` (model fitted by signoff sim model on 48fe223 (changed)). The record holds no random draw. You can find each corner's deck, log and waveform in build/records/CORNER/aggressor if you need to look closer.
 
 ![Output spectrum and the return on the ripple at every corner](plots/aggressor.png)
 
@@ -24,14 +24,14 @@ The corner is tt, 1.2 V, 27 C, and its model is read from build/signoff/seitia.s
 
 | Figure | Value |
 |---|---|
-| Largest spur | 355.97 uV at 312.50 MHz |
-| Output at 312.5 MHz | 355.97 uV |
-| Supply gain at 312.5 MHz | -34.59 dB |
+| Largest spur | 456.94 uV at 312.50 MHz |
+| Output at 312.5 MHz | 456.94 uV |
+| Supply gain at 312.5 MHz | -32.42 dB |
 | Change at 312.5 MHz between the window's halves | 0.000 % |
-| Return peak above the ripple | 8.009 mV, 1020 ps after its start |
-| Return peak over the largest spur | 27.04 dB |
-| Simulated points | 158097 |
-| ngspice wall time | 1.3 s |
+| Return peak above the ripple | 8.712 mV, 240 ps after its start |
+| Return peak over the largest spur | 25.60 dB |
+| Simulated points | 154001 |
+| ngspice wall time | 1.4 s |
 
 ## ss_cold
 
@@ -39,14 +39,14 @@ The corner is ss, 1.08 V, -40 C, res wcs, cap wcs, hbt wcs, and its model is rea
 
 | Figure | Value |
 |---|---|
-| Largest spur | 452.50 uV at 312.50 MHz |
-| Output at 312.5 MHz | 452.50 uV |
-| Supply gain at 312.5 MHz | -32.50 dB |
+| Largest spur | 683.22 uV at 312.50 MHz |
+| Output at 312.5 MHz | 683.22 uV |
+| Supply gain at 312.5 MHz | -28.93 dB |
 | Change at 312.5 MHz between the window's halves | 0.000 % |
-| Return peak above the ripple | 8.123 mV, 1020 ps after its start |
-| Return peak over the largest spur | 25.08 dB |
-| Simulated points | 156632 |
-| ngspice wall time | 1.3 s |
+| Return peak above the ripple | 7.377 mV, 1030 ps after its start |
+| Return peak over the largest spur | 20.67 dB |
+| Simulated points | 153824 |
+| ngspice wall time | 1.5 s |
 
 ## ss_hot
 
@@ -54,14 +54,14 @@ The corner is ss, 1.08 V, 105 C, res wcs, cap wcs, hbt wcs, and its model is rea
 
 | Figure | Value |
 |---|---|
-| Largest spur | 385.50 uV at 312.50 MHz |
-| Output at 312.5 MHz | 385.50 uV |
-| Supply gain at 312.5 MHz | -33.90 dB |
+| Largest spur | 476.98 uV at 312.50 MHz |
+| Output at 312.5 MHz | 476.98 uV |
+| Supply gain at 312.5 MHz | -32.05 dB |
 | Change at 312.5 MHz between the window's halves | 0.000 % |
-| Return peak above the ripple | 6.815 mV, 1020 ps after its start |
-| Return peak over the largest spur | 24.95 dB |
-| Simulated points | 154633 |
-| ngspice wall time | 2.0 s |
+| Return peak above the ripple | 7.856 mV, 1020 ps after its start |
+| Return peak over the largest spur | 24.33 dB |
+| Simulated points | 153352 |
+| ngspice wall time | 1.4 s |
 
 ## ff_cold
 
@@ -69,14 +69,14 @@ The corner is ff, 1.32 V, -40 C, res bcs, cap bcs, hbt bcs, and its model is rea
 
 | Figure | Value |
 |---|---|
-| Largest spur | 349.60 uV at 312.50 MHz |
-| Output at 312.5 MHz | 349.60 uV |
-| Supply gain at 312.5 MHz | -34.74 dB |
+| Largest spur | 456.70 uV at 312.50 MHz |
+| Output at 312.5 MHz | 456.70 uV |
+| Supply gain at 312.5 MHz | -32.42 dB |
 | Change at 312.5 MHz between the window's halves | 0.000 % |
-| Return peak above the ripple | 10.864 mV, 220 ps after its start |
-| Return peak over the largest spur | 29.85 dB |
-| Simulated points | 159936 |
-| ngspice wall time | 1.9 s |
+| Return peak above the ripple | 10.458 mV, 220 ps after its start |
+| Return peak over the largest spur | 27.20 dB |
+| Simulated points | 150409 |
+| ngspice wall time | 1.4 s |
 
 ## ff_hot
 
@@ -84,14 +84,14 @@ The corner is ff, 1.32 V, 105 C, res bcs, cap bcs, hbt bcs, and its model is rea
 
 | Figure | Value |
 |---|---|
-| Largest spur | 221.87 uV at 312.50 MHz |
-| Output at 312.5 MHz | 221.87 uV |
-| Supply gain at 312.5 MHz | -38.69 dB |
+| Largest spur | 336.71 uV at 312.50 MHz |
+| Output at 312.5 MHz | 336.71 uV |
+| Supply gain at 312.5 MHz | -35.07 dB |
 | Change at 312.5 MHz between the window's halves | 0.000 % |
-| Return peak above the ripple | 8.200 mV, 220 ps after its start |
-| Return peak over the largest spur | 31.35 dB |
-| Simulated points | 154879 |
-| ngspice wall time | 2.0 s |
+| Return peak above the ripple | 9.256 mV, 220 ps after its start |
+| Return peak over the largest spur | 28.78 dB |
+| Simulated points | 151280 |
+| ngspice wall time | 1.5 s |
 
 ## ff_hot_1v08
 
@@ -99,14 +99,14 @@ The corner is ff, 1.08 V, 105 C, res bcs, cap bcs, hbt bcs, and its model is rea
 
 | Figure | Value |
 |---|---|
-| Largest spur | 296.62 uV at 312.50 MHz |
-| Output at 312.5 MHz | 296.62 uV |
-| Supply gain at 312.5 MHz | -36.17 dB |
+| Largest spur | 356.28 uV at 312.50 MHz |
+| Output at 312.5 MHz | 356.28 uV |
+| Supply gain at 312.5 MHz | -34.58 dB |
 | Change at 312.5 MHz between the window's halves | 0.000 % |
-| Return peak above the ripple | 6.170 mV, 220 ps after its start |
-| Return peak over the largest spur | 26.36 dB |
-| Simulated points | 153529 |
-| ngspice wall time | 2.0 s |
+| Return peak above the ripple | 7.474 mV, 220 ps after its start |
+| Return peak over the largest spur | 26.44 dB |
+| Simulated points | 154840 |
+| ngspice wall time | 1.4 s |
 
 ## ss_cold_bcs
 
@@ -114,11 +114,26 @@ The corner is ss, 1.08 V, -40 C, res bcs, cap bcs, hbt bcs, and its model is rea
 
 | Figure | Value |
 |---|---|
-| Largest spur | 390.31 uV at 312.50 MHz |
-| Output at 312.5 MHz | 390.31 uV |
-| Supply gain at 312.5 MHz | -33.79 dB |
+| Largest spur | 442.22 uV at 312.50 MHz |
+| Output at 312.5 MHz | 442.22 uV |
+| Supply gain at 312.5 MHz | -32.70 dB |
 | Change at 312.5 MHz between the window's halves | 0.000 % |
-| Return peak above the ripple | 6.862 mV, 220 ps after its start |
-| Return peak over the largest spur | 24.90 dB |
-| Simulated points | 160720 |
-| ngspice wall time | 2.0 s |
+| Return peak above the ripple | 6.893 mV, 220 ps after its start |
+| Return peak over the largest spur | 23.86 dB |
+| Simulated points | 149978 |
+| ngspice wall time | 1.4 s |
+
+## ss_hot_bcs
+
+The corner is ss, 1.08 V, 105 C, res bcs, cap bcs, hbt bcs, and its model is read from build/signoff/seitia.sim.model/spec/model/ss_hot_bcs.
+
+| Figure | Value |
+|---|---|
+| Largest spur | 339.09 uV at 312.50 MHz |
+| Output at 312.5 MHz | 339.09 uV |
+| Supply gain at 312.5 MHz | -35.01 dB |
+| Change at 312.5 MHz between the window's halves | 0.000 % |
+| Return peak above the ripple | 6.162 mV, 220 ps after its start |
+| Return peak over the largest spur | 25.19 dB |
+| Simulated points | 153569 |
+| ngspice wall time | 1.4 s |
