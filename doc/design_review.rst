@@ -14,7 +14,7 @@ to 20 describe the circuit of commit 5c7ce41 and cite older runs only for its hi
 rows 1, 2 and 18, which give the circuit of commit fc307ef. Row 21 describes the changes from
 commit 0701d66 on, which widened the bias copy and raised stage 1's spiral. Rows 16 to 18 also
 give the evaluation of the low-gain split by `make low-gain` on commit d2969ec, whose circuits are
-those of commit fc307ef. The README and doc/datasheet.md give the run on commit 4a6bb43.
+those of commit fc307ef. The README and doc/datasheet.md give the run on commit 36033f3.
 
 Every `signoff run signoff/seitia.toml` or `signoff sim signoff/seitia.toml` named here from
 commit fd37bcd on simulates the core (both chains and the bias) extracted from its drawn layout,
@@ -348,8 +348,8 @@ and every other cell from its schematic.
    * - 22
      - ss_hot_bcs (ss, 1.08 V, 105 C, fast passives): 53.96 dBOhm.
      - high
-     - Bias reference three quarters rhigh, bleeds 1.5 times wider: 55.53 dBOhm (signoff run,
-       commit 4a6bb43).
+     - Bias reference half rhigh, bleeds wider, stage 2's load and feedback raised, stage 3's
+       rsil 1 um wide: 55.83 dBOhm (signoff run, commit 36033f3).
      - Corner ss_hot_bcs. doc/notes/transimpedance-fast-passives-hot.md.
 
 The design also departs from the plan where no independent review has looked: the spiral's

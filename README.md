@@ -11,7 +11,9 @@ reference output, so supply ripple reaches both outputs alike and cancels in the
 constant-gm bias cell, built from a copy of the stage device against an rppd and rhigh reference,
 sets the density at which every stage device runs, and raises it where heat and fast passives
 would lower the gain. Two servos hold the drains of stages 1 and 2 at that
-density through PMOS bleeds, so the gain rests on ratios of like resistors and not on the supply. An
+density through PMOS bleeds. The transimpedance still rises with the supply: at tt it is
+57.37 dBOhm at 1.08 V and 59.88 dBOhm at 1.32 V (`make sensitivity` on commit 49511d8,
+doc/sensitivity.md), so a detector threshold set from it must allow for the supply. An
 offset loop sinks the ambient and offset current at the main input, and an AC-coupled
 source-follower pair, with its own output servo, drives the next stage.
 
@@ -36,7 +38,7 @@ replica chain, the behavioural model and the long records on it. It is generated
 from the last sign-off run. No logic acts in this IP, so no logic testbench, flow or logic fault
 applies.
 
-Figures from `signoff run signoff/seitia.toml` on commit 4a6bb43 (`make signoff`), which ended in
+Figures from `signoff run signoff/seitia.toml` on commit 36033f3 (`make signoff`), which ended in
 SIGNOFF PASS: every row is met. Every row simulates the core (both chains and the bias) extracted
 from its drawn layout, with capacitance only, and the spirals, the offset loop, the buffer and the
 servos from their schematic netlists. The model row compares the Verilog-A model, fitted at each
@@ -46,34 +48,34 @@ worst corner, or the worst mismatch sample where the row has samples.
 
 | Row | Limit | Worst | Where | Simulated | Status |
 |---|---|---|---|---|---|
-| Differential transimpedance at 100 MHz | at least 55 dBOhm | 55.53 dBOhm | ss_hot_bcs | core extracted | met |
-| -3 dB bandwidth | at least 4 GHz | 4.34 GHz | ss_hot | core extracted | met |
-| Bandwidth ratio, spirals shorted | at least 1.5 | 2.46 | tt | core extracted | met |
-| Peaking | at most 2 dB | 1.71 dB | ff_cold | core extracted | met |
-| Input noise, 1 MHz to 4 GHz | at most 2 uA | 1.77 uA | ss_hot_bcs | core extracted | met |
-| Supply to differential output, 1 MHz to 1 GHz | at most -20 dB | -31.92 dB | ss_cold, sample 2 of 10 | core extracted | met |
-| Power | at most 20 mW | 19.66 mW | tt | core extracted | met |
-| Pulse peak error, 10 and 50 uA, typical | at most 1 dB | 0.23 dB | tt | core extracted | met |
-| Pulse peak time difference, typical | at most 50 ps | 1.33 ps | tt | core extracted | met |
-| Pulse peak error, every corner | at most 1 dB | 0.76 dB | ss_cold_bcs | core extracted | met |
-| Pulse peak time difference, every corner | at most 50 ps | 1.33 ps | tt | core extracted | met |
-| Offset loop phase margin | at least 50 deg | 59.0 deg | ff_cold | core extracted | met |
+| Differential transimpedance at 100 MHz | at least 55 dBOhm | 55.83 dBOhm | ss_hot_bcs | core extracted | met |
+| -3 dB bandwidth | at least 4 GHz | 4.42 GHz | ss_hot | core extracted | met |
+| Bandwidth ratio, spirals shorted | at least 1.5 | 2.45 | tt | core extracted | met |
+| Peaking | at most 2 dB | 1.73 dB | ss_cold_bcs | core extracted | met |
+| Input noise, 1 MHz to 4 GHz | at most 2 uA | 1.79 uA | ss_hot_bcs | core extracted | met |
+| Supply to differential output, 1 MHz to 1 GHz | at most -20 dB | -27.14 dB | ss_cold, sample 3 of 10 | core extracted | met |
+| Power | at most 20 mW | 19.58 mW | tt | core extracted | met |
+| Pulse peak error, 10 and 50 uA, typical | at most 1 dB | 0.27 dB | tt | core extracted | met |
+| Pulse peak time difference, typical | at most 50 ps | 1.11 ps | tt | core extracted | met |
+| Pulse peak error, every corner | at most 1 dB | 0.80 dB | ss_cold_bcs | core extracted | met |
+| Pulse peak time difference, every corner | at most 50 ps | 1.11 ps | tt | core extracted | met |
+| Offset loop phase margin | at least 50 deg | 59.2 deg | ff_cold | core extracted | met |
 | Bias start-up ratio | at least 0.95 | 1.00 | every corner | core extracted | met |
-| Model bandwidth against transistors | at most 10 % | 0.25 % | ss_cold | model against core extracted | met |
-| Output offset after the loop (stretch) | at most 3 mV | 0.78 mV | tt, sample 14 of 20 | core extracted | met |
-| 100 uA pulse against linear (stretch) | at most 1 dB | 0.40 dB | tt | core extracted | met |
-| Transimpedance, 20 mismatch samples at every corner | at least 55 dBOhm | 55.22 dBOhm | ss_cold_bcs, sample 7 of 20 | core extracted | met |
-| Bandwidth, 20 mismatch samples at every corner | at least 4 GHz | 4.04 GHz | ss_hot, sample 7 of 20 | core extracted | met |
-| Peaking, 20 mismatch samples at every corner | at most 2 dB | 1.78 dB | ff_cold, sample 12 of 20 | core extracted | met |
-| Input noise, 20 mismatch samples at ss_hot_bcs | at most 2 uA | 1.80 uA | ss_hot_bcs, sample 12 of 20 | core extracted | met |
+| Model bandwidth against transistors | at most 10 % | 0.18 % | ff_cold | model against core extracted | met |
+| Output offset after the loop (stretch) | at most 3 mV | 0.61 mV | tt, sample 12 of 20 | core extracted | met |
+| 100 uA pulse against linear (stretch) | at most 1 dB | 0.45 dB | tt | core extracted | met |
+| Transimpedance, 20 mismatch samples at every corner | at least 55 dBOhm | 55.31 dBOhm | ss_cold_bcs, sample 6 of 20 | core extracted | met |
+| Bandwidth, 20 mismatch samples at every corner | at least 4 GHz | 4.09 GHz | ss_hot, sample 6 of 20 | core extracted | met |
+| Peaking, 20 mismatch samples at every corner | at most 2 dB | 1.88 dB | ss_cold_bcs, sample 4 of 20 | core extracted | met |
+| Input noise, 20 mismatch samples at ss_hot_bcs | at most 2 uA | 1.83 uA | ss_hot_bcs, sample 5 of 20 | core extracted | met |
 
 The last four rows are the project's own, in signoff/seitia.toml, with the specification's limits.
 The least transimpedance is at 1.08 V with fast passives, where the rppd feedback and loads are
 lowest. Half of the bias reference is rhigh, whose resistance falls with heat and with
 fast passives, so the stages run with more gm at 105 C with fast passives and the gain holds there
 (doc/notes/transimpedance-fast-passives-hot.md). The supply current therefore rises with
-temperature, from 10.1 mA at ss_cold to 29.3 mA at ff_hot (datasheet, section Headroom), while the
-power row at tt is 19.66 mW.
+temperature, from 10.25 mA at ss_cold to 25.86 mA at ff_hot (datasheet, section Headroom), while the
+power row at tt is 19.58 mW.
 
 `signoff run signoff/seitia_core.toml`, which judges the drawn core alone, ends in SIGNOFF PASS on
 the same commit (section Layout). signoff's own table calls every row "on the schematic", because
@@ -84,15 +86,21 @@ The bandwidth row missed at ss_hot (3.59 GHz on commit 1f7b9ee) until stage 1's 
 on the chain as the front end loads it, with the wire loads outside the core and the drawn core's
 own capacitance (doc/notes/spiral-derivation-loads.md, doc/notes/chain-gain-bandwidth.md). Over
 mismatch it needed more, so the damping rule now allows 8 % of step overshoot, and the spiral is
-4.53 nH (doc/notes/damping-rule.md).
+4.44 nH (`make inductors` on the circuits of commit 56dda76, doc/inductors.md,
+doc/notes/damping-rule.md).
 
-`make crossings` on commit 3c5a8f3 (the circuits of fc307ef, doc/crossings.md) runs every
-testbench that prints a row, with its mismatch samples, at the three crossings. The third crossing,
-ff_cold_wcs (fast transistors, 1.32 V, -40 C, slow passives), is not a corner of the configuration.
-There every row is met (62.06 dBOhm, 4.90 GHz and 4.74 GHz over mismatch, 1.16 uA, -31.9 dB of supply
-gain, 61.4 degrees) except the power, 22.05 mW, which the specification sets at tt alone. At
-ff_hot_1v08 the power is 21.27 mW on the same terms, and the transimpedance over mismatch misses as
-in the sign-off.
+`make crossings` on commit e52f860 (the circuits of 56dda76, doc/crossings.md) runs every
+testbench that prints a row, with its mismatch samples, at three of the combinations that the locked
+corners leave out: ff_hot_1v08, ss_cold_bcs and ff_cold_wcs (fast transistors, 1.32 V, -40 C, slow
+passives). The first two are also corners of signoff/seitia.toml, as is a fourth combination,
+ss_hot_bcs, which the page does not run. ff_cold_wcs is not a corner of the configuration. There the transimpedance is 61.12 dBOhm (59.18 dBOhm least over mismatch), the
+bandwidth 4.76 GHz (4.62 GHz), the input noise 1.19 uA, the supply gain -26.6 dB and the margin
+62.1 degrees, all met. Two rows that the specification sets at tt alone miss there: the power,
+20.19 mW, and the 100 uA pulse, 1.57 dB from linear against 0.68 dB on the circuits of fc307ef. At
+ff_cold_wcs the stage 2 bleed is off and stage 3's drain rests at 0.33 V. In a copy of that
+linearity deck with the chain nodes written out, the 100 uA return takes d3m down to 0.21 V while
+its gate, d2m, rises to 0.73 V, so stage 3 leaves saturation. At ff_hot_1v08 the power is 25.83 mW on the
+same terms, because the supply current follows the bias reference.
 
 ## Getting started
 
@@ -105,8 +113,8 @@ installed on the design machines and in CI. Two commands set everything up and r
 | `make pulse` | Installs the Python packages, draws the core, runs the pulse testbench at tt and plots the response to doc/plots/pulse_tt.png |
 | `make test` | Installs the Python packages and runs the tests (`python3 -m pytest -v tests`) |
 
-`make signoff` draws the core and runs the whole sign-off, which took 6 min 10 s on 8 cores for
-commit 4a6bb43. `make layout` draws the core into build/gds/seitia_core.gds, and every configuration
+`make signoff` draws the core and runs the whole sign-off, which took 7 min 26 s on 8 cores for
+commit 36033f3. `make layout` draws the core into build/gds/seitia_core.gds, and every configuration
 simulates that drawing, so run it again after any change to layout/ or to the core's netlists. Every
 package that the project imports (numpy, scipy, matplotlib, pytest) is served by PyPI.
 
@@ -235,30 +243,30 @@ signoff/seitia_core.toml judges the core alone at tt, ss_cold and ff_hot. Its on
 benches/core.sp, is the main chain's transimpedance from inp to d3m at 100 MHz with the whole front
 end around the core. Its planted fault (tests/faults/core_link_via.patch) stops the Metal2 drop from
 each drain link 0.6 um short of the next gate, which LVS must catch. `signoff run
-signoff/seitia_core.toml -v` on commit 4a6bb43 gave SIGNOFF PASS:
+signoff/seitia_core.toml` (`make signoff`) on commit 36033f3 gave SIGNOFF PASS:
 
 | Check | Result |
 |---|---|
 | DRC (kit deck; density and antenna rules not run) | no violation |
-| LVS | match, shorted dummies dropped |
-| Extraction | capacitance only |
-| Main chain transimpedance, at least 57 dBOhm | 58.49 dBOhm worst, at ss_cold |
+| LVS | 48 devices and 22 ports match |
+| Extraction | capacitance only, 578.1 fF of wiring |
+| Main chain transimpedance, at least 57 dBOhm | 58.33 dBOhm worst, at ss_cold |
 | Planted fault link_via | caught by LVS |
-| Area | 22,776 um2 (310.0 um by 73.5 um) |
+| Area | 21,618 um2 (294.0 um by 73.5 um) |
 
-`make coupling` on commit 4a6bb43 gave the wiring of each signal net of the main
+`make coupling` on commit 36033f3 gave the wiring of each signal net of the main
 chain, split by the net at its other end. Inner means the joints and bodies of the feedback strings
-and loads. The replica is the same but for inr, which carries 19.70 fF with the strap to its dummy
+and loads. The replica is the same but for inr, which carries 19.71 fF with the strap to its dummy
 cap. d3m does not couple to inp at all (coupling_d3m_inp_ff = 0).
 
 | Net | Total (fF) | vss | vdd | Other nets (fF) |
 |---|---|---|---|---|
-| inp | 16.44 | 14.08 | 0 | d1m 2.37 |
-| d1m | 24.34 | 15.53 | 2.61 | inp 2.37, vb1 1.56, d2m 1.47, inner 0.80 |
-| d2m | 12.70 | 8.09 | 1.08 | d1m 1.47, vb2 0.74, inner 0.61, d3m 0.56, f2m 0.13 |
-| d3m | 3.78 | 2.75 | 0.03 | d2m 0.56, inner 0.42 |
-| f1m | 1.60 | 1.43 | 0 | inner 0.16 |
-| f2m | 0.96 | 0.65 | 0 | inner 0.17, d2m 0.13 |
+| inp | 16.45 | 14.08 | 0 | d1m 2.37 |
+| d1m | 24.34 | 15.53 | 2.61 | inp 2.37, vb1 1.56, d2m 1.47, inner 0.80, f1m 0.01 |
+| d2m | 12.89 | 8.16 | 1.18 | d1m 1.47, vb2 0.80, inner 0.62, d3m 0.56, f2m 0.08, vb1 0.01 |
+| d3m | 3.66 | 2.78 | 0.03 | d2m 0.56, inner 0.27, vb2 0.01 |
+| f1m | 1.60 | 1.44 | 0 | inner 0.16, d1m 0.01 |
+| f2m | 0.89 | 0.63 | 0 | inner 0.18, d2m 0.08 |
 | f3m | 0.97 | 0.82 | 0 | inner 0.15 |
 
 `make wiring-fit` (tools/wiring_fit.py, on commit c37d843, an earlier sizing of the same drawing)
@@ -326,13 +334,13 @@ margin, and the row then has no value.
 
 ## Planted faults
 
-The figures come from the faults check of `signoff run signoff/seitia.toml` on commit 4a6bb43 and of
+The figures come from the faults check of `signoff run signoff/seitia.toml` on commit 36033f3 and of
 `signoff run signoff/seitia_core.toml` on the same commit.
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| servo_hold_cap_small | tests/faults/servo_hold_cap_small.patch draws the stage 1 servo's hold cap 3 um on a side instead of 36 um | the offset loop phase margin row (13.7 degrees at tt, 9.0 degrees at ss_cold_bcs) |
-| spiral_l1m_decimal | tests/faults/spiral_l1m_decimal.patch enters the main chain's stage 1 spiral as 0.453 nH instead of 4.53 nH | the bandwidth ratio row (1.03 at tt, where the bandwidth with spirals falls from 5.14 GHz to 2.66 GHz) |
+| servo_hold_cap_small | tests/faults/servo_hold_cap_small.patch draws the stage 1 servo's hold cap 3 um on a side instead of 36 um | the offset loop phase margin row (13.4 degrees at tt, 8.9 degrees at ss_cold_bcs) |
+| spiral_l1m_decimal | tests/faults/spiral_l1m_decimal.patch enters the main chain's stage 1 spiral as 0.444 nH instead of 4.44 nH | the bandwidth ratio row (1.03 at tt, where the bandwidth with spirals falls from 5.24 GHz to 2.72 GHz) |
 | link_via | tests/faults/core_link_via.patch stops each drain link's Metal2 drop 0.6 um short of the next gate | LVS of seitia_core |
 
 The bias start-up row has no planted case. Moving the start-up pull-down away from the gates that it

@@ -97,10 +97,10 @@ of margin and the samples a sigma of 0.30 dB. Three attempts were made on it.
    candidates it found no sizing that raised the least transimpedance without giving bandwidth back.
    Its best scores traded 55.16 dBOhm for 3.29 GHz and 54.86 dBOhm for 3.37 GHz.
 
-The row stood in signoff/pending with that figure until the bias reference became half
-rhigh (transimpedance-fast-passives-hot.md). That raised the nominal transimpedance at ff_hot_1v08 to
-57.47 dBOhm, and over 160 samples at eight corners the least is 55.22 dBOhm (ss_cold_bcs), in
-`signoff run signoff/seitia.toml` on commit 4a6bb43.
+The row stood in signoff/pending with that figure until the bias reference became half rhigh and
+stage 2's load and feedback rose (transimpedance-fast-passives-hot.md). In `signoff run
+signoff/seitia.toml` on commit 36033f3 the nominal transimpedance at ff_hot_1v08 is 57.39 dBOhm, and
+over 160 samples at eight corners the least is 55.31 dBOhm (ss_cold_bcs).
 
 ## Margin for the modes
 
@@ -123,7 +123,7 @@ current limit (16.4 mA at tt) comes near 4.4 GHz at ss_hot with the budget prese
 out of reach with today's topology.
 
 In the plan's terms, the modes could take no capacitance on the chain of commit 0701d66, whose least
-sample at ss_hot had 0.011 GHz of margin (0.043 GHz on commit 4a6bb43). With 20 fF on one node of each chain at a time (`python3
+sample at ss_hot had 0.011 GHz of margin (0.091 GHz on commit 36033f3). With 20 fF on one node of each chain at a time (`python3
 tools/mode_budget.py --corner ss_hot --samples 0 --budget d3=20` and so on, on the circuits of
 commit 0701d66, core extracted), the nominal bandwidth at ss_hot falls from 4.311 GHz by 0.131 GHz
 (input), 0.023 GHz (d1), 0.143 GHz (d2), 0.419 GHz (d3) and 0.148 GHz (each output). The margin

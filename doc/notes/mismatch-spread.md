@@ -51,5 +51,6 @@ Two samples of 140 stay below 55 dBOhm, both at ff_hot_1v08, where the nominal d
 0.29 dB of margin. An eight-times copy (XM1 40 um) brought the schematic sigma at ff_hot_1v08 only
 to 0.39 dB, and its 0.94 mA took the power at tt to 20.21 mW on the schematic, over the 20 mW limit.
 The attempts are recorded in chain-gain-bandwidth.md. The row is met since the bias reference became
-half rhigh, which raised the nominal transimpedance at ff_hot_1v08 by 2.2 dB
-(transimpedance-fast-passives-hot.md).
+half rhigh and stage 2's load and feedback rose (transimpedance-fast-passives-hot.md): the nominal
+transimpedance at ff_hot_1v08 is 57.39 dBOhm, against 55.29 dBOhm on commit 0701d66, and the least
+of 160 samples is 55.31 dBOhm at ss_cold_bcs (`signoff run signoff/seitia.toml` on commit 36033f3).

@@ -81,3 +81,19 @@ side by side in the core. The bleeds are 206.3 um and 87.2 um, stage 2's load an
 262 ohm and 992 ohm, and stage 3's rsil is 1 um wide. `make inductors` derives stage 1's spiral
 again, 4.44 nH (0.83 of an exact 5.35 nH, on the circuits of commit 56dda76), with the step at
 7.88 % at worst (ss_cold_bcs).
+
+`signoff run signoff/seitia.toml` on commit 36033f3 (`make signoff`) meets every row at the eight
+corners: 55.83 dBOhm at ss_hot_bcs (55.38 dBOhm least over its 20 samples), 55.31 dBOhm least over
+all 160 samples (ss_cold_bcs, sample 6), 4.42 GHz at ss_hot (4.09 GHz least over its samples),
+1.73 dB of peaking (1.88 dB over the samples, both at ss_cold_bcs), 1.79 uA of input noise at
+ss_hot_bcs (1.83 uA over its samples) and 19.58 mW at tt.
+
+## Cost
+
+The supply current follows the bias reference: 25.86 mA at ff_hot and 23.92 mA at ff_hot_1v08
+against 16.31 mA at tt (same run), so the power at ff_hot_1v08 is 25.83 mW (`make crossings` on
+commit e52f860), where the specification sets the power at tt alone. At ff_cold_wcs the stage 2
+bleed is off and stage 3's drain rests at 0.33 V. The 100 uA pulse there is 1.57 dB from linear
+(same run), against 0.68 dB on the circuits of fc307ef, a row that the specification also sets at tt
+alone. In a copy of that run's linearity deck with the chain nodes written out, the return takes d3m
+from 0.33 V to 0.21 V while d2m rises to 0.73 V, so stage 3 leaves saturation.
