@@ -89,7 +89,8 @@ mismatch it needed more, so the damping rule now allows 8 % of step overshoot, a
 4.44 nH (`make inductors` on the circuits of commit 56dda76, doc/inductors.md,
 doc/notes/damping-rule.md).
 
-`make crossings` on commit e52f860 (the circuits of 56dda76, doc/crossings.md) runs every
+`make crossings` (run with five runs at once) on commit e52f860 (the circuits of 56dda76,
+doc/crossings.md) runs every
 testbench that prints a row, with its mismatch samples, at three of the combinations that the locked
 corners leave out: ff_hot_1v08, ss_cold_bcs and ff_cold_wcs (fast transistors, 1.32 V, -40 C, slow
 passives). The first two are also corners of signoff/seitia.toml, as is a fourth combination,
