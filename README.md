@@ -90,18 +90,18 @@ mismatch it needed more, so the damping rule now allows 8 % of step overshoot, a
 doc/notes/damping-rule.md).
 
 `make crossings` (run with five runs at once) on commit e52f860 (the circuits of 56dda76,
-doc/crossings.md) runs every
-testbench that prints a row, with its mismatch samples, at three of the combinations that the locked
-corners leave out: ff_hot_1v08, ss_cold_bcs and ff_cold_wcs (fast transistors, 1.32 V, -40 C, slow
-passives). The first two are also corners of signoff/seitia.toml, as is a fourth combination,
-ss_hot_bcs, which the page does not run. ff_cold_wcs is not a corner of the configuration. There the transimpedance is 61.12 dBOhm (59.18 dBOhm least over mismatch), the
-bandwidth 4.76 GHz (4.62 GHz), the input noise 1.19 uA, the supply gain -26.6 dB and the margin
-62.1 degrees, all met. Two rows that the specification sets at tt alone miss there: the power,
-20.19 mW, and the 100 uA pulse, 1.57 dB from linear against 0.68 dB on the circuits of fc307ef. At
-ff_cold_wcs the stage 2 bleed is off and stage 3's drain rests at 0.33 V. In a copy of that
-linearity deck with the chain nodes written out, the 100 uA return takes d3m down to 0.21 V while
-its gate, d2m, rises to 0.73 V, so stage 3 leaves saturation. At ff_hot_1v08 the power is 25.83 mW on the
-same terms, because the supply current follows the bias reference.
+doc/crossings.md) runs every testbench that prints a row, with its mismatch samples, at three of the
+combinations that the locked corners leave out: ff_hot_1v08, ss_cold_bcs and ff_cold_wcs (fast
+transistors, 1.32 V, -40 C, slow passives). The first two are also corners of signoff/seitia.toml,
+as is a fourth combination, ss_hot_bcs, which the page does not run. ff_cold_wcs is not a corner of
+the configuration. There the transimpedance is 61.12 dBOhm (59.18 dBOhm least over mismatch), the
+bandwidth 4.76 GHz (4.62 GHz), the input noise 1.19 uA, the supply gain -26.6 dB and the margin 62.1
+degrees, all met. Two rows that the specification sets at tt alone miss there: the power, 20.19 mW,
+and the 100 uA pulse, 1.57 dB from linear. At ff_cold_wcs the stage 2 bleed is off and stage 3's
+drain rests at 0.33 V. In a copy of that linearity deck with the chain nodes written out, the 100 uA
+return takes d3m down to 0.21 V while its gate, d2m, rises to 0.73 V, so stage 3 leaves saturation.
+At ff_hot_1v08 the power is 25.83 mW on the same terms, because the supply current follows the bias
+reference.
 
 ## Getting started
 
