@@ -236,10 +236,14 @@ def mismatch_table(rows, values, order):
     return table(["Row", "Corner", "Samples", "Least", "Most", "Mean", "Sigma", "Limit", "Outside"], body)
 
 
-def headroom_table(spec, order, every):
+def headroom_figures(spec, order):
+    """The ac testbench's operating-point figures at each corner."""
+    return {corner: read_figures(run_folder(spec, "ac", corner) / "run.log", HEADROOM) for corner in order}
+
+
+def headroom_table(headroom, every):
     body = []
-    for corner in order:
-        figures = read_figures(run_folder(spec, "ac", corner) / "run.log", HEADROOM)
+    for corner, figures in headroom.items():
         cells = [corner, f"{every[corner].vdd:g}"]
         for name in HEADROOM:
             text = f"{figures[name]:.2f}"
@@ -252,17 +256,15 @@ def headroom_table(spec, order, every):
     return table(header, body)
 
 
-def bleeds_off(spec, order):
-    """Sentence naming the corners where a bleed carries no current, from the same figures as the table."""
-    off = {}
-    for corner in order:
-        figures = read_figures(run_folder(spec, "ac", corner) / "run.log", HEADROOM)
-        for stage in (1, 2):
-            if figures[f"bleed{stage}_vsg_v"] < BLEED_OFF_V:
-                off.setdefault(stage, []).append(corner)
-    if not off:
+def bleeds_off(headroom):
+    """Sentence naming the corners where a bleed carries no current."""
+    parts = []
+    for stage in (1, 2):
+        found = [corner for corner, figures in headroom.items() if figures[f"bleed{stage}_vsg_v"] < BLEED_OFF_V]
+        if found:
+            parts.append(f"The stage {stage} bleed is off at {', '.join(found)}")
+    if not parts:
         return "Both bleeds carry current at every corner."
-    parts = [f"The stage {stage} bleed is off at {', '.join(found)}" for stage, found in sorted(off.items())]
     return (". ".join(parts) + ", where the load alone carries the stage current, and its servo then "
             "rests with its output near vdd.")
 
@@ -381,6 +383,7 @@ def build(spec=SPEC, stamp=STAMP, replica_path=REPLICA, root=ROOT):
     found_spirals = spirals(root / TOP_LEVEL)
     bandwidth = next(row for row, _ in rows if row.name == "bandwidth")
     worst_bandwidth = worst(bandwidth, values["bandwidth"])
+    headroom = headroom_figures(root / spec, order)
 
     fields = {
         "commit": commit,
@@ -388,8 +391,8 @@ def build(spec=SPEC, stamp=STAMP, replica_path=REPLICA, root=ROOT):
         "corners_table": corners_table(rows, values, order),
         "mismatch_table": mismatch_table(rows, values, order),
         "extras_table": extras_table(root / spec, order),
-        "headroom_table": headroom_table(root / spec, order, every),
-        "bleeds_off": bleeds_off(root / spec, order),
+        "headroom_table": headroom_table(headroom, every),
+        "bleeds_off": bleeds_off(headroom),
         "poles_table": poles_table(fitted, order),
         "agreement_table": agreement_table(fitted, order, root / spec),
         "parameter_table": parameter_table(fitted, order, model_parameters(root / MODEL_SOURCE)),

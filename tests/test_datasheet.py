@@ -90,9 +90,10 @@ def test_bleeds_off_named_by_the_headroom_figures(tmp_path):
     write_headroom(tmp_path / "ac" / "tt", 0.56, 0.47)
     write_headroom(tmp_path / "ac" / "ff_cold", 0.50, 0.03)
     write_headroom(tmp_path / "ac" / "ff_hot", 0.02, 0.05)
-    text = datasheet.bleeds_off(tmp_path, ["tt", "ff_cold", "ff_hot"])
+    headroom = datasheet.headroom_figures(tmp_path, ["tt", "ff_cold", "ff_hot"])
+    text = datasheet.bleeds_off(headroom)
     assert text.startswith("The stage 1 bleed is off at ff_hot. The stage 2 bleed is off at ff_cold, ff_hot,")
-    assert datasheet.bleeds_off(tmp_path, ["tt"]) == "Both bleeds carry current at every corner."
+    assert datasheet.bleeds_off({"tt": headroom["tt"]}) == "Both bleeds carry current at every corner."
 
 
 def test_model_parameters_read_from_the_model():
