@@ -89,19 +89,19 @@ mismatch it needed more, so the damping rule now allows 8 % of step overshoot, a
 4.44 nH (`make inductors` on the circuits of commit 56dda76, doc/inductors.md,
 doc/notes/damping-rule.md).
 
-`make crossings` (run with five runs at once) on commit e52f860 (the circuits of 56dda76,
-doc/crossings.md) runs every testbench that prints a row, with its mismatch samples, at three of the
-combinations that the locked corners leave out: ff_hot_1v08, ss_cold_bcs and ff_cold_wcs (fast
-transistors, 1.32 V, -40 C, slow passives). The first two are also corners of signoff/seitia.toml,
-as is a fourth combination, ss_hot_bcs, which the page does not run. ff_cold_wcs is not a corner of
-the configuration. There the transimpedance is 61.12 dBOhm (59.18 dBOhm least over mismatch), the
+`make crossings` (five runs at once) on commit e52f860 (the circuits of 56dda76, doc/crossings.md)
+runs every testbench that prints a row, with its mismatch samples, at three of the combinations that
+the locked corners leave out: ff_hot_1v08, ss_cold_bcs and ff_cold_wcs (fast transistors, 1.32 V,
+-40 C, slow passives). The first two are also corners of signoff/seitia.toml, as is a fourth
+combination, ss_hot_bcs, which the page does not run. ff_cold_wcs is not a corner of the
+configuration. There the transimpedance is 61.12 dBOhm (59.18 dBOhm least over mismatch), the
 bandwidth 4.76 GHz (4.62 GHz), the input noise 1.19 uA, the supply gain -26.6 dB and the margin 62.1
 degrees, all met. Two rows that the specification sets at tt alone miss there: the power, 20.19 mW,
 and the 100 uA pulse, 1.57 dB from linear. At ff_cold_wcs the stage 2 bleed is off and stage 3's
-drain rests at 0.33 V. In a copy of that linearity deck with the chain nodes written out, the 100 uA
-return takes d3m down to 0.21 V while its gate, d2m, rises to 0.73 V, so stage 3 leaves saturation.
-At ff_hot_1v08 the power is 25.83 mW on the same terms, because the supply current follows the bias
-reference.
+drain rests at 0.33 V. In a copy of that linearity deck with the chain nodes written out, run by
+hand and not kept, the 100 uA return takes d3m down to 0.21 V while its gate, d2m, rises to 0.73 V,
+so stage 3 leaves saturation. At ff_hot_1v08 the power is 25.83 mW on the same terms, because the
+supply current follows the bias reference.
 
 ## Getting started
 
@@ -150,7 +150,8 @@ rows as "met on the schematic", yet their runs simulate the extracted core like 
 that wording stands in signoff/pending as a tool row, and .ci/run checks each of those runs' cells
 for the extracted core instead. On a clean clone of commit 0365afd with an empty HOME, .ci/run
 passed in 7 min 51 s on 8 cores: 276 tests passed, signoff/seitia.toml and signoff/seitia_core.toml
-each ended in SIGNOFF PASS, and every planted fault was caught. The lock check is not applicable there, because the clone has no shared lock beside it.
+each ended in SIGNOFF PASS, and every planted fault was caught. The lock check is not applicable
+there, because the clone has no shared lock beside it.
 
 ## Blocks
 
@@ -254,10 +255,10 @@ signoff/seitia_core.toml` (`make signoff`) on commit 36033f3 gave SIGNOFF PASS:
 | Planted fault link_via | caught by LVS |
 | Area | 21,618 um2 (294.0 um by 73.5 um) |
 
-`make coupling` on commit 36033f3 gave the wiring of each signal net of the main
-chain, split by the net at its other end. Inner means the joints and bodies of the feedback strings
-and loads. The replica is the same but for inr, which carries 19.71 fF with the strap to its dummy
-cap. d3m does not couple to inp at all (coupling_d3m_inp_ff = 0).
+`make coupling` on commit 17c6803 (the circuits and layout of 36033f3) gave the wiring of each
+signal net of the main chain, split by the net at its other end. Inner means the joints and bodies
+of the feedback strings and loads. The replica is the same but for inr, which carries 19.71 fF with
+the strap to its dummy cap. d3m does not couple to inp at all (coupling_d3m_inp_ff = 0).
 
 | Net | Total (fF) | vss | vdd | Other nets (fF) |
 |---|---|---|---|---|

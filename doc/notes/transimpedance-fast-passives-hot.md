@@ -95,5 +95,6 @@ against 16.31 mA at tt (same run), so the power at ff_hot_1v08 is 25.83 mW (`mak
 commit e52f860), where the specification sets the power at tt alone. At ff_cold_wcs the stage 2
 bleed is off and stage 3's drain rests at 0.33 V. The 100 uA pulse there is 1.57 dB from linear
 (same run), against 0.68 dB on the circuits of fc307ef, a row that the specification also sets at tt
-alone. In a copy of that run's linearity deck with the chain nodes written out, the return takes d3m
+alone. In a copy of that run's linearity deck with the chain nodes written out (run by hand, not
+kept), the return takes d3m
 from 0.33 V to 0.21 V while d2m rises to 0.73 V, so stage 3 leaves saturation.
