@@ -148,8 +148,8 @@ CI (.ci/run) runs `make test` and `make layout`, then `signoff run` on every con
 signoff/, prints signoff/pending and fails on SIGNOFF FAIL or ERROR. signoff prints the two stretch
 rows as "met on the schematic", yet their runs simulate the extracted core like every other row;
 that wording stands in signoff/pending as a tool row, and .ci/run checks each of those runs' cells
-for the extracted core instead. On a clean clone of commit 0365afd with an empty HOME, .ci/run
-passed in 7 min 51 s on 8 cores: 276 tests passed, signoff/seitia.toml and signoff/seitia_core.toml
+for the extracted core instead. On a clean clone of commit b60d6d1 with an empty HOME, .ci/run
+passed in 9 min 8 s on 8 cores: 276 tests passed, signoff/seitia.toml and signoff/seitia_core.toml
 each ended in SIGNOFF PASS, and every planted fault was caught. The lock check is not applicable
 there, because the clone has no shared lock beside it.
 
